@@ -1,0 +1,35 @@
+* snipslope drift: calibrate, raise trim_hold, trip search, one 20 us row, trip search
+.include ../cells/column.sp
+.include lib/rig.inc
+.include lib/rows.inc
+
+.param period=10n trst=52n trow1=2055n trow2=22055n
+.param trip_slope=0.05m trip_level=6.6m
+.param ramp_r=1k col_r=5k
+
+* rows at clocks 200 and 2200, trim_hold from clock 190
+vrow0 row_base 0 0
+xrow1 row_mid row_base row_pulse trow={trow1}
+xrow2 row_src row_mid row_pulse trow={trow2}
+vhold hold_src 0 pwl(0 0 {trow1-100n} 0 {trow1-99.9n} {vdd})
+
+* two trip searches at the same column level
+vramp ramp_base 0 0.1
+xramp1 ramp_mid ramp_base ramp_row tconv={trow1+60*period} slope={trip_slope} tend={trow1+324*period}
+xramp2 ramp_src ramp_mid ramp_row tconv={trow2+60*period} slope={trip_slope} tend={trow2+324*period}
+vcol col_base 0 0.9
+xcol1 col_mid col_base column_row tstep={trow1+43*period} level={trip_level} tend={trow1+324*period}
+xcol2 col_src col_mid column_row tstep={trow2+43*period} level={trip_level} tend={trow2+324*period}
+
+xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
++ dec_a crossed_a latch_en_a vc_a vdda 0 column_core
+
+.tran 0.5n {trow2+325*period}
+.meas tran vc_first find v(vc_a) at={trow1+60*period}
+.meas tran vc_last find v(vc_a) at={trow2+60*period}
+.control
+save v(vc_a) v(dec_a) v(crossed_a)
+run
+eprvcd clk rst_n sample cmp_en conv ready dec crossed > probes.vcd
+.endc
+.end

@@ -1,0 +1,74 @@
+* column rig: supplies, clock, bias, sequencer through d_cosim, kit buffers, probes
+* Node names without a suffix are XSPICE digital nodes, which the probes dump; analog nets end in _a.
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* clock, 50 ps edges through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
+rclk clk_src clk_in 50
+xclkbuf clk_a clk_in vddd 0 sg13g2_buf_4
+
+* bench bias and its on-chip decoupling
+vvbias vbias_src 0 0.45
+rvbias vbias_src vbias_a 500
+xcvbias vbias_a 0 cap_cmim w=20u l=20u
+
+* shared bias
+xbias vbn_a vbp_a vddb 0 bias
+
+* control inputs through 1 kohm
+* rst_n rises at trst; the deck gives row_start and trim_hold
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+rrst rst_src rst_n_a 1k
+rrow row_src row_start_a 1k
+rhold hold_src trim_hold_a 1k
+crst rst_n_a 0 5f
+crow row_start_a 0 5f
+chold trim_hold_a 0 5f
+
+* sequencer and bench count
+.model probe adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+aclk [clk_a rst_n_a row_start_a trim_hold_a] [clk rst_n row_start trim_hold] probe
+aseq [clk rst_n row_start trim_hold] [preset_n sample_n cmp_en pump_coarse pump_fine pump_trim conv ready g7 g6 g5 g4 g3 g2 g1 g0] seq
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/column_bench"] delay=10p
+adrive [preset_n sample_n cmp_en pump_coarse pump_fine pump_trim conv ready]
++ [preset_d sample_d cmp_en_d pump_coarse_d pump_fine_d pump_trim_d conv_d ready_a] drive
+cready ready_a 0 5f
+
+* probes
+ainv_preset preset_n preset probe_inverter
+ainv_sample sample_n sample probe_inverter
+.model probe_inverter d_inverter rise_delay=1p fall_delay=1p
+
+* column output probes
+aprobe [dec_a crossed_a] [dec crossed] probe
+
+* line drivers, one kit cell a control
+* PRESET and SAMPLE come inverted from the bench top, so these two are inverters.
+xbpreset preset_a preset_d vddd 0 sg13g2_inv_2
+xbsample sample_a sample_d vddd 0 sg13g2_inv_2
+xbcmp cmp_en_a cmp_en_d vddd 0 sg13g2_buf_2
+xbpc pump_coarse_a pump_coarse_d vddd 0 sg13g2_buf_2
+xbpf pump_fine_a pump_fine_d vddd 0 sg13g2_buf_2
+xbpt pump_trim_a pump_trim_d vddd 0 sg13g2_buf_2
+xbconv conv_a conv_d vddd 0 sg13g2_buf_2
+
+* array line loads, 20 fF a line
+cl_clk clk_a 0 20f
+cl_sample sample_a 0 20f
+cl_preset preset_a 0 20f
+cl_cmp cmp_en_a 0 20f
+cl_pc pump_coarse_a 0 20f
+cl_pf pump_fine_a 0 20f
+cl_pt pump_trim_a 0 20f
+cl_conv conv_a 0 20f
+
+* ramp and column lines
+rramp ramp_src ramp_a {ramp_r}
+cramp ramp_a 0 1p
+rcol col_src col_a {col_r}
+ccol col_a 0 1p

@@ -1,0 +1,30 @@
+* snipslope powerup: VC at 0, GN at 0 and a one-clock reset, then calibration and a trip search at clock 200
+.include ../cells/column.sp
+.include lib/rig.inc
+.include lib/rows.inc
+
+.param period=10n trst=12n trow=2015n
+.param trip_slope=0.05m trip_level=6.6m
+.param ramp_r=1k col_r=5k
+
+vrow0 row_base 0 0
+xrow1 row_src row_base row_pulse trow={trow}
+vhold hold_src 0 0
+
+vramp ramp_base 0 0.1
+xramp1 ramp_src ramp_base ramp_row tconv={trow+60*period} slope={trip_slope} tend={trow+324*period}
+vcol col_base 0 0.9
+xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend={trow+324*period}
+
+xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
++ dec_a crossed_a latch_en_a vc_a vdda 0 column_core
+
+.ic v(vc_a)=0 v(xcol.gp)=0.45 v(xcol.gn)=0
+
+.tran 0.5n {trow+325*period}
+.control
+save v(vc_a) v(dec_a) v(crossed_a)
+run
+eprvcd clk rst_n sample cmp_en conv ready dec crossed > probes.vcd
+.endc
+.end

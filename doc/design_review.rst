@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation,
+with concrete failing cases worked through it. Each finding below was taken
+into the plan. The last column names the test or run that covers it and
+what that run has shown so far. "pending" means the run exists only as a
+row in ``signoff/pending`` or has not been built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The last refresh decision is held through SAMPLE and settling, so a
+       mid-scale pixel (code 128) reads 0 when CROSSED sets on the first
+       CONV clock.
+     - serious
+     - column_logic clears DEC while SAMPLE is high, and CMP_EN is high on
+       the last two settle clocks, so DEC holds a fresh decision when CONV
+       rises. A trip search that trips on its first clock prints nothing.
+     - Sequencer bench checks CMP_EN before every rise of CONV. Bench
+       ``stale`` (typical): column nudged 2 mV between the last refresh
+       sample and its compare, mid-span must read 128 plus or minus 1.
+   * - D2
+     - Refresh ran while the ramp and column were still returning, moving
+       VC 1.2 mV per bright row, with a 13 ns switch time constant.
+     - serious
+     - A row samples for 28 clocks before its four refresh cycles. The
+       switches are sized for a time constant under 4.5 ns at slow_cold.
+     - Bench ``returning`` (typical): column and ramp through 30 ns RC,
+       alternating full-scale and dark rows, then a trip search. Switch
+       time constant measured at 3.6 ns (schematic, ss, 1.08 V, 0 C).
+   * - D3
+     - The 8-bit count wrapped in the 8 over-range clocks, so full scale
+       read 0 and an uncrossed row read 7.
+     - serious
+     - The bench count holds at 255 from clock 255 until CONV falls.
+     - conversion3 has its top level at exactly 0.10 V (must read 255).
+       Bench ``range`` at every corner: past full scale reads 255, above
+       the reset level reads 0.
+   * - D4
+     - A one-clock reset left VC at 0.34 V and GN behind GP, so READY rose
+       with 10 mV of offset, or the first descent step went the wrong way.
+     - serious
+     - PRESET and SAMPLE are held through reset and for 16 clocks after
+       rst_n rises.
+     - Sequencer bench checks the widths after a one-clock reset. Bench
+       ``powerup`` (typical): .ic VC = 0, GP = 0.45 V, GN = 0 and a
+       one-clock reset. The slow_cold case and the reset in mid-descent
+       are pending.
+   * - D5
+     - settle_clocks could not exceed about 123, so a loop still walking
+       passed.
+     - serious
+     - settle_clocks is the later of READY and the first decision after
+       which no three decisions in a row go the same way, and the first row
+       starts at clock 200.
+     - ``tools/measure.py`` and its tests. The planted fault that halves
+       the coarse leg is pending.
+   * - D6
+     - Calibration reach at slow_cold was about 3 sigma.
+     - serious
+     - rppd bias resistor, a 128 step ahead of the descent, kc near 0.25.
+     - Reach case with 28 mV injected at slow_cold and fast_hot: pending.
+   * - D7
+     - At fast_hot the fine step was close to the decision noise.
+     - serious
+     - Trim leg (IP/4) for the final dither and the row refresh; decision
+       noise in the model.
+     - Pump block deck prints the trim steps. The model's 99.9th
+       percentile over 1000 columns is pending.
+   * - D8
+     - CI time was about twice the aim.
+     - serious
+     - Short records, a typical-only uncalibrated bench, cheap rows in the
+       analog configurations.
+     - CPU time of every bench is recorded in ``doc/datasheet.md``.
+   * - D9
+     - Clock-to-output at slow_cold had no margin with VBIAS at 0.50 V.
+     - serious
+     - VBIAS = 0.45 V, a wide and short input pair, a stage budget of
+       1.4 ns.
+     - Bench ``delay`` prints the first-stage time beside
+       clock_to_output_ns.
+   * - D10
+     - The drift budget used the wrong capacitance and interval.
+     - minor
+     - 20 pA at bcs over the bench's interval.
+     - Row offset_drift at fast_hot.
+   * - D11
+     - Switch leakage on VC was stated in fA.
+     - minor
+     - The plan says pA.
+     - Row offset_drift; the pump block deck prints the hold leakage.
+
+Second review
+-------------
+
+These cases were found by reading the plan after the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - After a row that read 255, a dark pixel (S = 0 or slightly
+       negative) has DEC already "crossed" when CONV rises, so LATCH_EN is
+       a glitch and Q keeps 255.
+     - serious
+     - CROSSED is armed by a latch that passes CONV only while CLK is high,
+       so it cannot set before the first compare of CONV. The count is 0
+       from the rise of CONV until the first falling edge after it, so the
+       latches always load 0 first.
+     - Bench ``range``: a 255 row followed by rows at and just above the
+       reset level, at every corner.
+   * - R2
+     - Rows may pause for milliseconds after READY. At fast_hot, 20 pA on
+       0.9 pF moves VC 22 mV in 1 ms, about 12 mV at the column.
+     - serious
+     - The sequencer runs an idle refresh (28 sample clocks and four trim
+       cycles) whenever 2000 clocks pass without a refresh.
+     - Sequencer bench checks the idle refresh. The first row after a 1 ms
+       pause on transistors is pending.
+   * - R3
+     - The halving search has no redundancy, so a 5 % up/down pump
+       mismatch leaves about 2 mV at the column.
+     - serious
+     - The 16 and 8 descent steps are repeated once each (24 more fine
+       steps of reach, 9 more clocks, READY at 167 clocks).
+     - Sequencer bench checks READY at 167. The pump block deck prints the
+       up/down mismatch of each leg; the mismatch term in the model is
+       pending.

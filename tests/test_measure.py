@@ -1,0 +1,192 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+PERIOD = 10e-9
+
+
+def write_vcd(path, waves):
+    """waves: {name: [(time in s, level)]}, written with a 1 fs timescale."""
+    codes = {name: chr(33 + index) for index, name in enumerate(waves)}
+    lines = ["$timescale 1 fs $end"]
+    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in waves]
+    lines.append("$enddefinitions $end")
+    events = sorted((round(time / 1e-15), codes[name], level) for name, wave in waves.items() for time, level in wave)
+    for time, code, level in events:
+        lines += [f"#{time}", f"{level}{code}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def clock(cycles, start=0.0):
+    wave = []
+    for index in range(cycles):
+        wave += [(start + index * PERIOD, 1), (start + index * PERIOD + PERIOD / 2, 0)]
+    return wave
+
+
+def trip_waves(compare_number, conv_start=105e-9, cycles=60):
+    """A row whose CONV rises at a falling edge and whose CROSSED rises 1.5 ns after the given compare."""
+    crossed = conv_start + PERIOD / 2 + (compare_number - 1) * PERIOD + 1.5e-9
+    return {
+        "clk": clock(cycles),
+        "conv": [(0, 0), (conv_start + 0.2e-9, 1), (conv_start + 40 * PERIOD, 0)],
+        "crossed": [(0, 0), (crossed, 1), (conv_start + 40 * PERIOD + 1e-9, 0)],
+    }
+
+
+# known answers
+
+def test_trip_offset_known_answer():
+    waves = trip_waves(21)
+    # 20 compares without a trip, so the trip lies between 19.5 and 20.5 steps: 20 steps of 0.05 mV, less 0.6 mV
+    offset = measure.trip_offset(waves, PERIOD, 0.05e-3, 0.6e-3)
+    assert offset == pytest.approx(0.4e-3, abs=1e-9)
+
+
+def test_trip_offset_sign_and_scale():
+    low = measure.trip_offset(trip_waves(5), PERIOD, 0.5e-3, 6e-3)
+    high = measure.trip_offset(trip_waves(25), PERIOD, 0.5e-3, 6e-3)
+    assert low == pytest.approx(-4e-3, abs=1e-9)
+    assert high == pytest.approx(6e-3, abs=1e-9)
+
+
+def test_trip_on_first_clock_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.trip_offset(trip_waves(1), PERIOD, 0.05e-3, 0.6e-3)
+
+
+def test_no_trip_fails():
+    waves = trip_waves(10)
+    waves["crossed"] = [(0, 0)]
+    with pytest.raises(measure.MeasureError):
+        measure.trip_offset(waves, PERIOD, 0.05e-3, 0.6e-3)
+
+
+def test_gray_decoding():
+    for value in (0, 1, 2, 127, 128, 200, 255):
+        gray = value ^ (value >> 1)
+        bits = [(gray >> index) & 1 for index in range(7, -1, -1)]
+        assert measure.gray_to_binary(bits) == value
+
+
+def test_code_errors_clamp_at_both_ends():
+    lsb = 0.8 / 256
+    errors = measure.code_errors([255, 0, 128], [0.85, -0.01, 0.4], lsb)
+    assert errors == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+    assert measure.code_errors([127], [0.4], lsb) == pytest.approx([-1.0])
+
+
+def test_settle_time_picks_the_last_run_of_three():
+    steps = [(index * PERIOD, value) for index, value in enumerate([1, 1, 1, 0, 1, 0, 0, 0, 1, 0, 1, 0])]
+    # the last run of three ends at index 7, so the loop is settled from index 6 on
+    assert measure.settle_time(steps) == pytest.approx(6 * PERIOD)
+    steps = [(index * PERIOD, value) for index, value in enumerate([1, 0, 1, 0, 0, 1])]
+    assert measure.settle_time(steps) == 0
+
+
+def test_settle_time_walking_loop_is_late():
+    steps = [(index * PERIOD, value) for index, value in enumerate([1, 0, 1, 0, 1, 1, 1, 1])]
+    assert measure.settle_time(steps) == pytest.approx(6 * PERIOD)
+
+
+def test_settle_clocks_takes_the_later_of_ready_and_settling():
+    release = 52e-9
+    cmp_edges = [release + 3e-9 + 10 * PERIOD * (index + 1) for index in range(6)]
+    sample, cmp_en, dec = [(0, 0)], [(0, 0)], [(0, 0)]
+    values = [1, 0, 1, 1, 1, 0]
+    for edge, value in zip(cmp_edges, values):
+        sample += [(edge - 2 * PERIOD - PERIOD / 2, 1), (edge - PERIOD / 2, 0)]
+        cmp_en += [(edge - PERIOD / 2, 1), (edge + PERIOD / 2, 0)]
+        dec += [(edge - 2 * PERIOD, 0), (edge + 1e-9, value)]
+    clk = [(edge + shift, level) for edge in cmp_edges for shift, level in ((-PERIOD, 1), (-PERIOD / 2, 0), (0, 1), (PERIOD / 2, 0))]
+    clk.sort()
+    waves = {"rst_n": [(0, 0), (release, 1)], "sample": sample, "cmp_en": cmp_en, "dec": dec, "clk": clk}
+    # the last run of three starts at the third decision, so the loop is settled from the fourth on
+    waves["ready"] = [(0, 0), (release + 20 * PERIOD, 1)]
+    assert measure.settle_clocks(waves, PERIOD) == math.ceil((cmp_edges[3] - release) / PERIOD)
+    waves["ready"] = [(0, 0), (release + 200 * PERIOD, 1)]
+    assert measure.settle_clocks(waves, PERIOD) == 200
+
+
+# worst of unequal values, in both orders
+
+@pytest.mark.parametrize("levels, found", [([0.1, 0.3], [32, 93]), ([0.3, 0.1], [93, 32])])
+def test_code_error_is_the_worst_in_either_order(tmp_path, levels, found):
+    lsb = 0.8 / 256
+    errors = measure.code_errors(found, levels, lsb)
+    worst = max(abs(error) for error in errors)
+    assert worst == pytest.approx(abs(93 - 0.3 / lsb))
+
+
+def test_codes_read_at_the_end_of_conv():
+    gray = 77 ^ (77 >> 1)
+    waves = {"conv": [(0, 0), (10e-9, 1), (100e-9, 0), (200e-9, 1), (300e-9, 0)]}
+    for index in range(8):
+        bit = (gray >> index) & 1
+        waves[f"q{index}"] = [(0, 0), (50e-9, bit), (250e-9, 1 - bit)]
+    inverted = measure.gray_to_binary([1 - ((gray >> index) & 1) for index in range(7, -1, -1)])
+    assert measure.codes(waves) == [77, inverted]
+
+
+# files
+
+def test_vcd_round_trip(tmp_path):
+    write_vcd(tmp_path / "probes.vcd", {"a": [(0, 0), (1.5e-9, 1)], "b": [(0, 1), (3e-9, 0)]})
+    waves = measure.read_vcd(tmp_path / "probes.vcd")
+    assert waves["a"] == [(0, 0), (pytest.approx(1.5e-9), 1)]
+    assert measure.edges(waves["b"], rising=False) == [pytest.approx(3e-9)]
+
+
+def test_params_with_suffixes(tmp_path):
+    (tmp_path / "run.sp").write_text("* t\n.param period=10n trip_slope=0.05m trip_level=6.6m\n.param rows=3 x={period*2}\n")
+    params = measure.read_params(tmp_path / "run.sp")
+    assert params["period"] == pytest.approx(10e-9)
+    assert params["trip_slope"] == pytest.approx(5e-5)
+    assert params["rows"] == 3
+    assert "x" not in params
+
+
+def test_bench_from_files(tmp_path):
+    write_vcd(tmp_path / "probes.vcd", trip_waves(21))
+    (tmp_path / "run.sp").write_text(".param period=10n trip_slope=0.05m trip_level=0.6m\n")
+    figures, reasons = measure.bench_figures("uncalibrated", tmp_path)
+    assert figures["uncal_offset_mv"] == pytest.approx(0.4)
+    assert reasons == []
+
+
+def test_missing_probe_file_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(".param period=10n\n")
+    assert measure.main(["calibration", str(tmp_path)]) == 1
+
+
+def test_garbled_probe_file_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(".param period=10n trip_slope=0.05m trip_level=0.6m\n")
+    (tmp_path / "probes.vcd").write_text("$timescale 1 fs $end\n$var wire 1 ! clk $end\n$enddefinitions $end\n#10\n7!\n")
+    assert measure.main(["uncalibrated", str(tmp_path)]) == 1
+
+
+def test_missing_signal_fails(tmp_path):
+    waves = trip_waves(21)
+    del waves["crossed"]
+    write_vcd(tmp_path / "probes.vcd", waves)
+    (tmp_path / "run.sp").write_text(".param period=10n trip_slope=0.05m trip_level=0.6m\n")
+    assert measure.main(["uncalibrated", str(tmp_path)]) == 1
+
+
+def test_failed_trip_prints_nothing(tmp_path, capsys):
+    write_vcd(tmp_path / "probes.vcd", trip_waves(1))
+    (tmp_path / "run.sp").write_text(".param period=10n trip_slope=0.05m trip_level=0.6m\n")
+    assert measure.main(["uncalibrated", str(tmp_path)]) == 0
+    assert "uncal_offset_mv" not in capsys.readouterr().out
+
+
+def test_missing_parameter_prints_nothing(tmp_path, capsys):
+    write_vcd(tmp_path / "probes.vcd", trip_waves(21))
+    (tmp_path / "run.sp").write_text(".param period=10n trip_level=0.6m\n")
+    measure.main(["uncalibrated", str(tmp_path)])
+    assert "uncal_offset_mv" not in capsys.readouterr().out

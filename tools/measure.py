@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""Column figures from a bench's digital probes (probes.vcd) and its deck's parameters."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading
+
+def read_vcd(path):
+    """{signal: [(time in s, 0, 1 or None)]} for every scalar wire of the dump."""
+    text = Path(path).read_text()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us|ms|s)\s+\$end", text)
+    if not scale:
+        raise MeasureError(f"{path}: no $timescale")
+    unit = int(scale[1]) * {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}[scale[2]]
+    names = {code: name for code, name in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)(?:\s+\S+)?\s+\$end", text)}
+    if not names:
+        raise MeasureError(f"{path}: no signals")
+    body = text.split("$enddefinitions", 1)
+    if len(body) < 2:
+        raise MeasureError(f"{path}: no $enddefinitions")
+    waves = {name: [] for name in names.values()}
+    time = 0.0
+    for word in body[1].split():
+        if word.startswith("#"):
+            time = int(word[1:]) * unit
+        elif word[0] in "01xXzZ" and word[1:] in names:
+            level = {"0": 0, "1": 1}.get(word[0])
+            wave = waves[names[word[1:]]]
+            if wave and wave[-1][0] == time:
+                wave[-1] = (time, level)
+            else:
+                wave.append((time, level))
+        elif word.startswith("$") or word.startswith("b"):
+            continue
+        else:
+            raise MeasureError(f"{path}: unreadable value change {word!r}")
+    return waves
+
+
+def read_params(path):
+    """Numeric .param values of a deck (plain numbers with SPICE suffixes only)."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}']+)", line[6:]):
+                number = spice_number(value)
+                if number is not None:
+                    found[name.lower()] = number
+    return found
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", word.lower())
+    if not match:
+        return None
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def need(params, name):
+    if name not in params:
+        raise MeasureError(f"the deck has no numeric .param {name}")
+    return params[name]
+
+
+# waveforms
+
+def level_at(wave, time):
+    level = None
+    for when, value in wave:
+        if when > time:
+            break
+        level = value
+    return level
+
+
+def edges(wave, rising=True, after=-math.inf, before=math.inf):
+    wanted = 1 if rising else 0
+    found = []
+    for (_, old), (when, new) in zip(wave, wave[1:]):
+        if new == wanted and old == 1 - wanted and after <= when < before:
+            found.append(when)
+    return found
+
+
+def first_edge(wave, rising=True, after=-math.inf, before=math.inf):
+    found = edges(wave, rising, after, before)
+    return found[0] if found else None
+
+
+# calibration
+
+def decisions(waves, period):
+    """(time of the compare, DEC after it) for every calibration or refresh compare.
+
+    Those compares are the ones whose clock edge comes one period after SAMPLE was high; the settle and conversion
+    compares follow clocks with SAMPLE low."""
+    found = []
+    for edge in edges(waves["clk"]):
+        if level_at(waves["cmp_en"], edge) == 1 and level_at(waves["sample"], edge - period) == 1 and level_at(waves["sample"], edge) == 0:
+            value = level_at(waves["dec"], edge + 0.45 * period)
+            if value is None:
+                raise MeasureError(f"DEC is unknown after the compare at {edge:.4g} s")
+            found.append((edge, value))
+    return found
+
+
+def settle_time(steps):
+    """Time of the first decision after which no three decisions in a row go the same way."""
+    if not steps:
+        raise MeasureError("no calibration decisions")
+    start = max(len(steps) - 2, 0)
+    for index in range(len(steps) - 3, -1, -1):
+        if steps[index][1] == steps[index + 1][1] == steps[index + 2][1]:
+            break
+        start = index
+    return steps[start][0]
+
+
+def settle_clocks(waves, period):
+    release = first_edge(waves["rst_n"])
+    if release is None:
+        raise MeasureError("rst_n never rises")
+    ready = first_edge(waves["ready"], after=release)
+    if ready is None:
+        raise MeasureError("READY never rises")
+    settled = max(ready, settle_time(decisions(waves, period)))
+    return math.ceil((settled - release) / period - 1e-6)
+
+
+# trip search
+
+def trip_offset(waves, period, slope, level, row=-1):
+    """Column-referred offset, in V, from one trip-search row (the last by default).
+
+    The ramp starts to rise when CONV rises and gains `slope` a clock, so at the k-th compare it has risen by
+    slope * (k - 0.5). The trip lies between the compare that first sets CROSSED and the one before it."""
+    starts = edges(waves["conv"])
+    if not starts:
+        raise MeasureError("CONV never rises")
+    start = starts[row]
+    end = first_edge(waves["conv"], rising=False, after=start) or math.inf
+    crossed = first_edge(waves["crossed"], after=start, before=end)
+    if crossed is None:
+        raise MeasureError("the trip search found no trip")
+    compares = [edge for edge in edges(waves["clk"], after=start, before=crossed)]
+    if not compares:
+        raise MeasureError("CROSSED rose before the first compare of the row")
+    count = len(compares)
+    if count == 1:
+        raise MeasureError("the trip search tripped on its first clock")
+    return slope * (count - 1) - level
+
+
+# conversion
+
+def gray_to_binary(bits):
+    value, previous = 0, 0
+    for bit in bits:
+        previous ^= bit
+        value = value * 2 + previous
+    return value
+
+
+def codes(waves, width=8):
+    """The code that the count latches hold at the end of each CONV window."""
+    found = []
+    for end in edges(waves["conv"], rising=False):
+        bits = [level_at(waves[f"q{index}"], end) for index in range(width - 1, -1, -1)]
+        if None in bits:
+            raise MeasureError(f"a count latch is unknown at {end:.4g} s")
+        found.append(gray_to_binary(bits))
+    return found
+
+
+def code_errors(found, levels, lsb, full_scale=255):
+    """Error of each code against the ideal code of its signal, in LSB. Signals past either end expect that end."""
+    if len(found) != len(levels):
+        raise MeasureError(f"{len(found)} codes for {len(levels)} levels")
+    errors = []
+    for code, signal in zip(found, levels):
+        ideal = min(max(signal / lsb, 0.0), float(full_scale))
+        errors.append(code - ideal)
+    return errors
+
+
+# benches
+
+def _levels(params, count):
+    return [need(params, f"level{index}") for index in range(1, count + 1)]
+
+
+def _trip(waves, params, row=-1):
+    return trip_offset(waves, need(params, "period"), need(params, "trip_slope"), need(params, "trip_level"), row)
+
+
+def _calibration(waves, params):
+    offset = _trip(waves, params)
+    return {"residual_offset_mv": abs(offset) * 1e3, "residual_signed_mv": offset * 1e3}
+
+
+def _drift(waves, params):
+    first, last = _trip(waves, params, row=0), _trip(waves, params, row=-1)
+    return {"offset_first_mv": first * 1e3, "offset_last_mv": last * 1e3, "offset_drift_mv": abs(last - first) * 1e3}
+
+
+def _codes(waves, params):
+    count = int(need(params, "rows"))
+    found = codes(waves)[:count]
+    errors = code_errors(found, _levels(params, count), need(params, "lsb"))
+    figures = {}
+    for index, (code, error) in enumerate(zip(found, errors), 1):
+        figures[f"code{index}"] = code
+        figures[f"error{index}_lsb"] = error
+    figures["code_error_lsb"] = max(abs(error) for error in errors)
+    return figures
+
+
+# Each bench's figures, in groups: a group that can't be measured is left out, so its rows fail.
+BENCHES = {
+    "calibration": [lambda waves, params: {"settle_clocks": settle_clocks(waves, need(params, "period"))}, _calibration],
+    "powerup": [lambda waves, params: {"settle_clocks": settle_clocks(waves, need(params, "period"))}, _calibration],
+    "uncalibrated": [lambda waves, params: {"uncal_offset_mv": _trip(waves, params) * 1e3}],
+    "drift": [_drift],
+    "conversion5": [_codes],
+    "conversion3": [_codes],
+    "stale": [_codes],
+    "range": [_codes],
+    "returning": [_codes, _calibration],
+}
+
+
+def bench_figures(name, folder):
+    """(figures, reasons): what could be measured, and why the rest could not."""
+    if name not in BENCHES:
+        raise MeasureError(f"no bench {name}")
+    folder = Path(folder)
+    params = read_params(folder / "run.sp")
+    waves = read_vcd(folder / "probes.vcd")
+    figures, reasons = {}, []
+    for group in BENCHES[name]:
+        try:
+            figures |= group(waves, params)
+        except MeasureError as error:
+            reasons.append(str(error))
+    return figures, reasons
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    parser.add_argument("folder", nargs="?", help="the run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder", file=sys.stderr)
+        return 2
+    try:
+        figures, reasons = bench_figures(args.bench, folder)
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for reason in reasons:
+        print(f"not measured: {reason}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
