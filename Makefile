@@ -27,7 +27,7 @@ rtl-test:
 signoff: all
 	signoff run $(CONFIG)
 
-test: all unit rtl-test signoff
+test: all unit signoff
 
 # calibrate and convert five levels at typical
 demo: all

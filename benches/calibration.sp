@@ -4,7 +4,7 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n trow=2055n
-.param trip_slope=0.05m trip_level=6.6m
+.param trip_slope=0.1m trip_level=6.6m
 .param ramp_r=1k col_r=5k
 
 * row start and trim hold
@@ -20,7 +20,8 @@ xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend
 xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
-.tran 0.5n {trow+325*period}
+* The record ends 140 clocks into CONV, which covers trips from -6.6 mV to +7.4 mV.
+.tran 0.5n {trow+200*period}
 .control
 save v(vc_a) v(dec_a) v(crossed_a)
 run

@@ -190,3 +190,70 @@ def test_missing_parameter_prints_nothing(tmp_path, capsys):
     (tmp_path / "run.sp").write_text(".param period=10n trip_level=0.6m\n")
     measure.main(["uncalibrated", str(tmp_path)])
     assert "uncal_offset_mv" not in capsys.readouterr().out
+
+
+# delay
+
+def delay_waves(rise_ns, fall_ns, trip=0.3e-3, supply=1.2):
+    """Ideal edges: the input steps 2 mV either way every four clocks around a slowly rising centre."""
+    step, half = 50e-12, supply / 2
+    times = [index * step for index in range(int(2800e-9 / step))]
+    waves = {name: [] for name in ("time", "clk_a", "dec_a", "sample_a", "ramp_a", "col_a", "xcol.xcomparator.dip", "xcol.xcomparator.din")}
+
+    def level(time):
+        clock = int((time - 5e-9) // PERIOD)
+        return -6e-3 + 0.05e-3 * clock + (2e-3 if (clock // 4) % 2 else -2e-3)
+
+    state, changes = 0, []
+    for edge_index in range(2, 280):
+        edge = edge_index * PERIOD
+        new = 1 if level(edge) > trip else 0
+        if new != state:
+            changes.append((edge + (rise_ns if new else fall_ns) * 1e-9, new))
+            state = new
+    for time in times:
+        waves["time"].append(time)
+        phase = time % PERIOD
+        waves["clk_a"].append(supply if phase < PERIOD / 2 else 0.0)
+        waves["sample_a"].append(supply if time < 10.5e-9 else 0.0)
+        waves["ramp_a"].append(0.1 + (level(time) if time >= 11e-9 else 0.0))
+        waves["col_a"].append(0.9)
+        dec = 0
+        for when, value in changes:
+            if time >= when:
+                dec = value
+        waves["dec_a"].append(supply * dec)
+        waves["xcol.xcomparator.dip"].append(supply if 0.2e-9 <= phase < PERIOD / 2 else 0.0)
+        waves["xcol.xcomparator.din"].append(supply if 0.3e-9 <= phase < PERIOD / 2 else 0.0)
+    return waves
+
+
+@pytest.mark.parametrize("rise, fall", [(0.5, 0.7), (0.7, 0.5)])
+def test_delay_takes_the_slower_sign(rise, fall):
+    figures = measure.delays(delay_waves(rise, fall), PERIOD, 1.2, 2e-3)
+    assert figures["clock_to_output_ns"] == pytest.approx(0.7, abs=0.06)
+    assert figures["delay_rise_ns"] == pytest.approx(rise, abs=0.06)
+    assert figures["first_stage_ns"] == pytest.approx(0.2, abs=0.06)
+    assert figures["trip_mv"] == pytest.approx(0.3, abs=0.06)
+    assert abs(figures["overdrive_rise_mv"] - 2) < 0.2 and abs(figures["overdrive_fall_mv"] + 2) < 0.2
+
+
+def test_delay_needs_both_decisions():
+    waves = delay_waves(0.5, 0.7)
+    waves["dec_a"] = [0.0] * len(waves["dec_a"])
+    with pytest.raises(measure.MeasureError):
+        measure.delays(waves, PERIOD, 1.2, 2e-3)
+
+
+def test_waves_file(tmp_path):
+    (tmp_path / "waves.txt").write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    waves = measure.read_waves(tmp_path / "waves.txt")
+    assert waves["a"] == [1.0, 3.0] and waves["time"][1] == pytest.approx(1e-9)
+
+
+def test_garbled_waves_file_fails(tmp_path):
+    (tmp_path / "waves.txt").write_text("time v(a)\n0 1\n1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(tmp_path / "waves.txt")
+    (tmp_path / "run.sp").write_text(".param period=10n vdd=1.2 overdrive=2m\n")
+    assert measure.main(["delay", str(tmp_path)]) == 1

@@ -98,6 +98,98 @@ def first_edge(wave, rising=True, after=-math.inf, before=math.inf):
     return found[0] if found else None
 
 
+def read_waves(path):
+    """{name: [values]} from an ngspice wrdata file with one time column and a header of vector names."""
+    lines = Path(path).read_text().split("\n")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", word.lower()) for word in lines[0].split()]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: no header line starting with time")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(words)} values for {len(names)} names")
+        try:
+            for name, word in zip(names, words):
+                columns[name].append(float(word))
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric") from None
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path}: no data")
+    return columns
+
+
+def crossing(times, values, level, rising, after, before=math.inf):
+    """First time after `after` that values cross `level` in the given direction, linearly interpolated."""
+    for index in range(1, len(times)):
+        if times[index] <= after or times[index - 1] >= before:
+            continue
+        old, new = values[index - 1], values[index]
+        if (old < level <= new) if rising else (old > level >= new):
+            return times[index - 1] + (level - old) / (new - old) * (times[index] - times[index - 1])
+    return None
+
+
+def value_at(times, values, time):
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            span = times[index] - times[index - 1]
+            share = (time - times[index - 1]) / span if span else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise MeasureError(f"no data at {time:.4g} s")
+
+
+def delays(waves, period, supply, overdrive):
+    """Clock-to-DEC delay, first-stage time and the overdrives used, at compares near +-overdrive from the trip.
+
+    The column-referred input of a compare is the ramp's and the column's change since the last sample opened. The
+    trip is taken midway between the highest input that left DEC low and the lowest that set it. Among the compares
+    that toggled DEC, the rising and the falling one whose input lies nearest the overdrive from the trip are used."""
+    times, half = waves["time"], supply / 2
+    opened = None
+    for index in range(1, len(times)):
+        if waves["sample_a"][index - 1] > half >= waves["sample_a"][index]:
+            opened = times[index]
+    if opened is None:
+        raise MeasureError("SAMPLE never opens in the record")
+    start = value_at(times, waves["ramp_a"], opened) + value_at(times, waves["col_a"], opened)
+    compares, edge = [], crossing(times, waves["clk_a"], half, True, opened)
+    while edge is not None and edge + 0.45 * period < times[-1]:
+        level = value_at(times, waves["ramp_a"], edge) + value_at(times, waves["col_a"], edge) - start
+        compares.append((edge, level, value_at(times, waves["dec_a"], edge + 0.45 * period) > half))
+        edge = crossing(times, waves["clk_a"], half, True, edge + period / 2)
+    low = [level for _, level, crossed in compares if not crossed]
+    high = [level for _, level, crossed in compares if crossed]
+    if not low or not high:
+        raise MeasureError("DEC never took both values")
+    trip = (max(low) + min(high)) / 2
+    found = {}
+    for (_, _, before), (edge, level, after) in zip(compares, compares[1:]):
+        if before == after:
+            continue
+        sign = "rise" if after else "fall"
+        distance = abs(abs(level - trip) - overdrive)
+        if sign not in found or distance < found[sign][0]:
+            found[sign] = (distance, edge, level - trip)
+    if set(found) != {"rise", "fall"}:
+        raise MeasureError("DEC did not toggle both ways")
+    figures = {}
+    for sign, (_, edge, drive) in found.items():
+        output = crossing(times, waves["dec_a"], half, sign == "rise", edge, edge + period)
+        stage = [crossing(times, waves[node], half, True, edge, edge + period) for node in ("xcol.xcomparator.dip", "xcol.xcomparator.din")]
+        if output is None or None in stage:
+            raise MeasureError(f"no DEC or first-stage edge after the compare at {edge:.4g} s")
+        figures[f"delay_{sign}_ns"] = (output - edge) * 1e9
+        figures[f"stage_{sign}_ns"] = (min(stage) - edge) * 1e9
+        figures[f"overdrive_{sign}_mv"] = drive * 1e3
+    figures["trip_mv"] = trip * 1e3
+    figures["clock_to_output_ns"] = max(figures["delay_rise_ns"], figures["delay_fall_ns"])
+    figures["first_stage_ns"] = max(figures["stage_rise_ns"], figures["stage_fall_ns"])
+    return figures
+
+
 # calibration
 
 def decisions(waves, period):
@@ -237,6 +329,7 @@ BENCHES = {
     "stale": [_codes],
     "range": [_codes],
     "returning": [_codes, _calibration],
+    "delay": [lambda waves, params: delays(waves, need(params, "period"), need(params, "vdd"), need(params, "overdrive"))],
 }
 
 
@@ -246,7 +339,10 @@ def bench_figures(name, folder):
         raise MeasureError(f"no bench {name}")
     folder = Path(folder)
     params = read_params(folder / "run.sp")
-    waves = read_vcd(folder / "probes.vcd")
+    if name == "delay":
+        waves = read_waves(folder / "waves.txt")
+    else:
+        waves = read_vcd(folder / "probes.vcd")
     figures, reasons = {}, []
     for group in BENCHES[name]:
         try:

@@ -1,0 +1,74 @@
+# snipslope datasheet
+
+snipslope is one column of an 8-bit single-slope ADC for a CMOS image sensor,
+on IHP SG13G2 with sg13_lv devices, for a 1.08 V to 1.32 V supply and 0 C to
+85 C. Each column holds an AC-coupled input network, a double-tail comparator
+with a PMOS compensation pair, a charge pump that trims that pair from the
+comparator's own decisions, a little static logic and eight count latches. One
+bias block and one sequencer serve the whole array. The column calibrates its
+comparator at power-up and refreshes the calibration in every row blanking, so
+columns match without a factory trim.
+
+## Operation
+
+The ramp and the column line reach the gate node GP through equal 150 fF
+cap_cmim capacitors. The other gate, GN, holds the bias on its own 300 fF
+capacitor. While SAMPLE is high, both NMOS switches connect GP and GN to VBIAS
+(0.45 V). When they open, GP follows a(dRAMP + dCOL), with a near 0.45. The
+pixel signal falls by S from its reset level and the ramp rises, so the
+comparator flips where the ramp has risen by S, always at GP = VBIAS. Every
+offset and drift below is referred to the column input, which is the gate
+figure divided by a.
+
+During calibration both gates see the bias. A cycle samples for two clocks,
+compares once and then lets the pump move the compensation gate VC up or down
+by the decision. The descent runs 128, 64, 32, 16, 16, 8, 8, 4, 2 and 1 fine
+steps, one decision each, then 4 fine and 16 trim (quarter-step) dither cycles.
+READY rises 167 clocks after reset release. Each row then samples for 28
+clocks, runs four trim refresh cycles, settles for 16 clocks with the
+comparator enabled on the last two, and converts for 264 clocks. The column
+latches the bench's Gray count when the comparator first flips. A row is 324
+clocks at 100 MHz.
+
+## Pins
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| ramp | in | shared ramp, 0.10 V rising 0.8 V in 256 clocks |
+| col | in | pixel column line, reset level 0.90 V, signal down to 0.10 V |
+| vbias | in | 0.45 V bench bias |
+| vbn, vbp | in | pump bias lines from the shared bias block |
+| clk | in | 100 MHz clock |
+| sample, preset, cmp_en, pump_coarse, pump_fine, pump_trim, conv | in | sequencer controls |
+| g7 to g0 | in | Gray count |
+| q7 to q0 | out | latched Gray code |
+| dec, crossed, vc | out | comparator decision, crossing flag and compensation gate, for test |
+| vdd, vss | supply | 1.08 V to 1.32 V |
+
+## Sequencer
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| clk | in | 100 MHz |
+| rst_n | in | asynchronous reset, active low |
+| row_start | in | one-clock pulse that starts a row, ignored until ready and during a row |
+| trim_hold | in | test input, low in use: cycles run but the pump never fires |
+| preset | out | VC to VBIAS, through reset and 16 clocks after it |
+| sample | out | both sampling switches closed |
+| cmp_en | out | comparator clock enable |
+| pump_coarse, pump_fine, pump_trim | out | pump windows |
+| conv | out | ramp and count run, latches open |
+| ready | out | power-up calibration done |
+
+Every output changes on the falling clock edge, so the comparator, which
+decides on the rising edge, sees stable controls. After READY, an idle
+refresh (28 sample clocks and four trim cycles) runs whenever 2000 clocks pass
+without a refresh, so VC does not drift away during long pauses between rows.
+
+## Results
+
+RESULTS
+
+## Bench CPU time
+
+CPUTIME

@@ -1,0 +1,87 @@
+# Design notes
+
+Each failure met while designing the column, with its cause and the fix. All
+figures here are schematic figures from plain ngspice runs of the decks named.
+
+## Sampler
+
+**Switch time constant over budget.** At W/L = 1.5 (0.45 um / 0.3 um) the GP
+switch settled a 20 mV step with a time constant of 5.5 ns at slow_cold,
+against 4.5 ns. GP carries CR, CS and the comparator gate, so it is slower than
+GN. The switches are now 0.7 um / 0.3 um (3.6 ns at slow_cold, 2.1 ns at
+typical). Both switches keep the same size, so their injection stays matched.
+
+## Comparator
+
+**Offset dominated by the second stage.** The first cut had a gate-referred
+offset sigma of 15.3 mV over 10 seeds at typical (`comparator_offset.sp`).
+With mismatch on the first stage alone it was about 1.5 mV. The latch NMOS
+(0.6 um / 0.13 um) sat directly on the clocked tail and regenerated from their
+own imbalance before DIP and DIN had separated. Two NMOS driven by DIP and DIN
+now sit between the latch NMOS and the tail, so no latch current flows until
+the first stage has risen, and the latch devices are larger. Sigma fell to
+3.6 mV at typical and 2.4 mV at slow_cold, with a systematic +2.3 mV.
+
+**DEC held its last decision.** The SR latch loaded the second-stage outputs
+differently in each state, which gave the second stage a memory. Equal
+inverters now buffer both outputs into a NOR latch.
+
+**kc reversed with a long compensation pair.** At L = 1 um the compensation
+pair drew its large channel charge from DIP at the clock edge, which reversed
+the early difference. It is now 3 um / 0.5 um. kc is still non-linear (0.16 at
+VBIAS, 0.008 near VC = 0.7 V at slow_cold), because the compensation device
+runs out of gate drive there. This is open.
+
+**Stall near the trip point.** With an input near the trip, both second-stage
+outputs fell to about 0.58 V and waited while DIP and DIN rose to the tail.
+The SR latch still ended on the right side. The latch PMOS were widened; it has
+not been checked whether this removed the stall.
+
+## Charge pump and bias
+
+**NMOS mirror followed VC.** The long halo NMOS gained 18 % to 20 % of current
+between 0.17 V and 0.45 V of drain, so up and down differed by 20 %. Cascodes
+with their gates on VBIAS, and NMOS units of 0.25 um / 16 um, brought the
+mismatch to within 3 % over corners at VC = VBIAS (`pump_range.sp`).
+
+**Trim down step 70 % too large.** The VC switch turned off while the leg node
+floated, so all of its channel charge went to VC. The steering now
+breaks before it makes: the VC switch moves only while the VBIAS switch is off,
+at both edges.
+
+**Extra charge on up steps.** The two PMOS switches of a leg had unequal
+widths, so their overlap charges did not cancel. Both switches of a pair are
+now the same width.
+
+**Trim step sign at the range ends.** Each pulse moves the leg node between
+VBIAS and VC, and that node's charge lands on VC, so the trim step had the
+wrong sign at VC = 0.2 V and 0.7 V. PMOS cascodes, minimum switches and a short
+trim NMOS cascode keep the sign right, with a thin margin (0.008 mV down at
+0.2 V at slow_cold).
+
+**Hold leakage 13 pA at fast_hot.** PMOS drain leakage of a 1 um preset PMOS
+and 0.3 um switches. Narrower PMOS devices brought it to 4.3 pA at VC = 0.45 V
+(`pump_leakage.sp`), against the 20 pA budget.
+
+**Step spread 0.62x to 1.57x.** The reference current is now divided through a
+device of another length than the reference diode (2 um against 1 um), which
+narrowed the fine step to 0.68x to 1.42x of typical.
+
+## Logic and benches
+
+**SAMPLE dropped at clock 1 after reset.** The sequencer's output decode left
+the reset state out of SAMPLE. It is now in.
+
+**Count latch race at the end of CONV.** A count that cleared on the edge at
+which CONV falls raced the closing latches, so a row that never crossed could
+read 0 instead of 255. The bench count now clears one clock after CONV falls.
+
+**Clock never reached the column.** The rig instantiated the kit buffers input
+first, while the kit's cells put the output first (X A VDD VSS), so every
+driven line sat near 0.5 V. The rig now follows the kit's port order.
+
+**No operating point.** With PRESET and SAMPLE low at the operating point, GP,
+GN and VC floated on their capacitors and ngspice found no operating point.
+XSPICE digital nodes start at 0, so the bench top now sends PRESET and SAMPLE
+inverted and kit inverters drive them, which holds the column in reset at the
+operating point, as the sequencer does during reset.
