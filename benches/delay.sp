@@ -28,8 +28,8 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coar
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_a) v(dec_a) v(sample_a) v(ramp_a) v(col_a) v(xcol.xcomparator.dip) v(xcol.xcomparator.din)
+save v(clk_a) v(cmp_en_a) v(dec_a) v(sample_a) v(ramp_a) v(col_a) v(xcol.xcomparator.dip) v(xcol.xcomparator.din)
 run
-wrdata waves.txt v(clk_a) v(dec_a) v(sample_a) v(ramp_a) v(col_a) v(xcol.xcomparator.dip) v(xcol.xcomparator.din)
+wrdata waves.txt v(clk_a) v(cmp_en_a) v(dec_a) v(sample_a) v(ramp_a) v(col_a) v(xcol.xcomparator.dip) v(xcol.xcomparator.din)
 .endc
 .end

@@ -198,7 +198,8 @@ def delay_waves(rise_ns, fall_ns, trip=0.3e-3, supply=1.2):
     """Ideal edges: the input steps 2 mV either way every four clocks around a slowly rising centre."""
     step, half = 50e-12, supply / 2
     times = [index * step for index in range(int(2800e-9 / step))]
-    waves = {name: [] for name in ("time", "clk_a", "dec_a", "sample_a", "ramp_a", "col_a", "xcol.xcomparator.dip", "xcol.xcomparator.din")}
+    names = ("time", "clk_a", "cmp_en_a", "dec_a", "sample_a", "ramp_a", "col_a", "xcol.xcomparator.dip", "xcol.xcomparator.din")
+    waves = {name: [] for name in names}
 
     def level(time):
         clock = int((time - 5e-9) // PERIOD)
@@ -216,6 +217,7 @@ def delay_waves(rise_ns, fall_ns, trip=0.3e-3, supply=1.2):
         phase = time % PERIOD
         waves["clk_a"].append(supply if phase < PERIOD / 2 else 0.0)
         waves["sample_a"].append(supply if time < 10.5e-9 else 0.0)
+        waves["cmp_en_a"].append(supply if time > 15e-9 else 0.0)
         waves["ramp_a"].append(0.1 + (level(time) if time >= 11e-9 else 0.0))
         waves["col_a"].append(0.9)
         dec = 0
@@ -257,3 +259,14 @@ def test_garbled_waves_file_fails(tmp_path):
         measure.read_waves(tmp_path / "waves.txt")
     (tmp_path / "run.sp").write_text(".param period=10n vdd=1.2 overdrive=2m\n")
     assert measure.main(["delay", str(tmp_path)]) == 1
+
+
+def test_delay_ignores_clocks_without_compare():
+    waves = delay_waves(0.5, 0.7)
+    # a stale DEC on clocks with CMP_EN low must not move the trip
+    for index, time in enumerate(waves["time"]):
+        if 15e-9 < time < 400e-9:
+            waves["cmp_en_a"][index] = 0.0
+            waves["dec_a"][index] = 1.2
+    figures = measure.delays(waves, PERIOD, 1.2, 2e-3)
+    assert figures["trip_mv"] == pytest.approx(0.3, abs=0.06)

@@ -144,7 +144,8 @@ def value_at(times, values, time):
 def delays(waves, period, supply, overdrive):
     """Clock-to-DEC delay, first-stage time and the overdrives used, at compares near +-overdrive from the trip.
 
-    The column-referred input of a compare is the ramp's and the column's change since the last sample opened. The
+    A compare is a rising clock edge with CMP_EN high. Its column-referred input is the ramp's and the column's change
+    since the last sample opened. The
     trip is taken midway between the highest input that left DEC low and the lowest that set it. Among the compares
     that toggled DEC, the rising and the falling one whose input lies nearest the overdrive from the trip are used."""
     times, half = waves["time"], supply / 2
@@ -157,8 +158,9 @@ def delays(waves, period, supply, overdrive):
     start = value_at(times, waves["ramp_a"], opened) + value_at(times, waves["col_a"], opened)
     compares, edge = [], crossing(times, waves["clk_a"], half, True, opened)
     while edge is not None and edge + 0.45 * period < times[-1]:
-        level = value_at(times, waves["ramp_a"], edge) + value_at(times, waves["col_a"], edge) - start
-        compares.append((edge, level, value_at(times, waves["dec_a"], edge + 0.45 * period) > half))
+        if value_at(times, waves["cmp_en_a"], edge) > half:
+            level = value_at(times, waves["ramp_a"], edge) + value_at(times, waves["col_a"], edge) - start
+            compares.append((edge, level, value_at(times, waves["dec_a"], edge + 0.45 * period) > half))
         edge = crossing(times, waves["clk_a"], half, True, edge + period / 2)
     low = [level for _, level, crossed in compares if not crossed]
     high = [level for _, level, crossed in compares if crossed]

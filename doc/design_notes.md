@@ -32,6 +32,26 @@ the early difference. It is now 3 um / 0.5 um. kc is still non-linear (0.16 at
 VBIAS, 0.008 near VC = 0.7 V at slow_cold), because the compensation device
 runs out of gate drive there. This is open.
 
+**Calibration and conversion disagreed by 1.85 mV.** With the comparator
+above, the first calibration of the column left a residual offset of +1.85 mV
+at typical (calibration bench, reltol 1e-4). Calibration nulls the offset of
+the first compare after a sample, while a conversion compares on every clock
+with the switches open. Block decks with the real sampler and 1 kohm / 5 kohm
+ramp and column lines showed trips of -3.3 mV after one compare, -1.8 mV after
+two and -2.4 mV when clocked continuously (column-referred). Two causes were
+found. The input pair's channel charge lifted GP and GN by about 47 mV for the
+whole high phase, and on GP part of that went into the column line's RC and
+was still recovering at the next compare, while GN sits on a plain capacitor.
+The tail also floated during reset, at 0.56 V after a long sample but 0.77 V
+after a compare. The tail is now reset to ground while the clock is low, and
+each gate carries a copy of its input device that is inverted while the clock
+is low and off while it is high, so the channel charge is swapped rather than
+drawn through the input network. The kick on GP fell to 2.2 mV and the three
+trips now agree within 0.18 mV. The cost is 8.6 uW at typical (35.2 uW for the
+comparator) and a 15 % lower kc. A first try with precharged cascodes removed
+the residue but dumped the cascode charge onto DIP and DIN, which raised the
+offset sigma to 15 mV.
+
 **Stall near the trip point.** With an input near the trip, both second-stage
 outputs fell to about 0.58 V and waited while DIP and DIN rose to the tail.
 The SR latch still ended on the right side. The latch PMOS were widened; it has
