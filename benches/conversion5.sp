@@ -39,17 +39,27 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coar
 
 .tran 0.5n {trow5+325*period}
 
-* column power over the five conversions
-.meas tran i1 avg i(vdda) from={trow1+60*period} to={trow1+324*period}
-.meas tran i2 avg i(vdda) from={trow2+60*period} to={trow2+324*period}
-.meas tran i3 avg i(vdda) from={trow3+60*period} to={trow3+324*period}
-.meas tran i4 avg i(vdda) from={trow4+60*period} to={trow4+324*period}
-.meas tran i5 avg i(vdda) from={trow5+60*period} to={trow5+324*period}
-.meas tran column_power_uw param='-(i1+i2+i3+i4+i5)/5*vdd*1e6'
+* Measures sit in the control section: a .meas line makes batch ngspice run the analysis a second time, which
+* d_cosim can't.
+.csparam supply={vdd}
+.csparam start1={trow1+60*period} end1={trow1+324*period}
+.csparam start2={trow2+60*period} end2={trow2+324*period}
+.csparam start3={trow3+60*period} end3={trow3+324*period}
+.csparam start4={trow4+60*period} end4={trow4+324*period}
+.csparam start5={trow5+60*period} end5={trow5+324*period}
 
 .control
 save v(vc_a) v(dec_a) v(crossed_a) i(vdda)
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed q7 q6 q5 q4 q3 q2 q1 q0 > probes.vcd
+
+* column power over the five conversions
+meas tran i1 avg i(vdda) from=$&start1 to=$&end1
+meas tran i2 avg i(vdda) from=$&start2 to=$&end2
+meas tran i3 avg i(vdda) from=$&start3 to=$&end3
+meas tran i4 avg i(vdda) from=$&start4 to=$&end4
+meas tran i5 avg i(vdda) from=$&start5 to=$&end5
+let column_power_uw = -(i1 + i2 + i3 + i4 + i5) / 5 * supply * 1e6
+print column_power_uw
 .endc
 .end

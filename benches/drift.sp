@@ -25,11 +25,12 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coar
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 .tran 0.5n {trow2+325*period}
-.meas tran vc_first find v(vc_a) at={trow1+60*period}
-.meas tran vc_last find v(vc_a) at={trow2+60*period}
+.csparam conv1={trow1+60*period} conv2={trow2+60*period}
 .control
 save v(vc_a) v(dec_a) v(crossed_a)
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed > probes.vcd
+meas tran vc_first find v(vc_a) at=$&conv1
+meas tran vc_last find v(vc_a) at=$&conv2
 .endc
 .end

@@ -38,16 +38,19 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coar
 
 .tran 0.5n {trow5+325*period}
 
-* VC after each row's refresh
-.meas tran vc_row1 find v(vc_a) at={trow1+44*period}
-.meas tran vc_row2 find v(vc_a) at={trow2+44*period}
-.meas tran vc_row3 find v(vc_a) at={trow3+44*period}
-.meas tran vc_row4 find v(vc_a) at={trow4+44*period}
-.meas tran vc_row5 find v(vc_a) at={trow5+44*period}
+.csparam refresh1={trow1+44*period} refresh2={trow2+44*period} refresh3={trow3+44*period}
+.csparam refresh4={trow4+44*period} refresh5={trow5+44*period}
 
 .control
 save v(vc_a) v(dec_a) v(crossed_a)
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed q7 q6 q5 q4 q3 q2 q1 q0 > probes.vcd
+
+* VC after each row's refresh
+meas tran vc_row1 find v(vc_a) at=$&refresh1
+meas tran vc_row2 find v(vc_a) at=$&refresh2
+meas tran vc_row3 find v(vc_a) at=$&refresh3
+meas tran vc_row4 find v(vc_a) at=$&refresh4
+meas tran vc_row5 find v(vc_a) at=$&refresh5
 .endc
 .end

@@ -26,10 +26,13 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coar
 + g7_a g6_a g5_a g4_a g3_a g2_a g1_a g0_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a dec_a crossed_a vc_a vdda 0 column
 
 .tran 0.5n {trow1+325*period}
-.meas tran dec_stale find v(dec_a) at={trow1+57*period}
+.csparam held={trow1+57*period}
 .control
 save v(vc_a) v(dec_a) v(crossed_a)
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed q7 q6 q5 q4 q3 q2 q1 q0 > probes.vcd
+
+* the stale decision that DEC holds before the settle compares
+meas tran dec_stale find v(dec_a) at=$&held
 .endc
 .end

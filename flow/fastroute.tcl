@@ -1,0 +1,5 @@
+# Global routing capacity
+# Reserve 30 % of every layer, against the platform's 5 %, so that the
+# detailed router starts from less congestion and finishes sooner.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -105,3 +105,22 @@ GN and VC floated on their capacitors and ngspice found no operating point.
 XSPICE digital nodes start at 0, so the bench top now sends PRESET and SAMPLE
 inverted and kit inverters drive them, which holds the column in reset at the
 operating point, as the sequencer does during reset.
+
+**Benches ran twice and failed.** A `.meas` line makes batch ngspice run the
+analysis again after the control section's own run, and the d_cosim instance
+can't start a second time ("mismatched XSPICE/co-simulator input counts"). The
+same limit ruled out a delay bench that finds the trip in one run and
+re-simulates with the overdrive set from it. Every measure now sits in the
+control section after the single run, and the delay bench takes its compares
+near 2 mV from one record in which the ramp steps 2 mV either side of a rising
+centre.
+
+**Runs too slow for CI.** A calibration run took 14 minutes with
+`reltol=1e-4` and gear integration, and the benches with count latches timed
+out at 30 minutes. `reltol=1e-3` with trapezoidal integration cut the
+calibration run to about 4 minutes and its residual offset moved by 0.05 mV
+(1.85 mV against 1.9 mV, on the comparator before the charge balance). Keeping
+ngspice's trtol at 7 despite the XSPICE bridges (`set xtrtol=7`) was faster
+still but changed the trim dither's decisions, so it is not used. The
+calibration record was also cut from 540 to 400 clocks, with a trip search
+of 0.1 mV a clock that covers -6.6 mV to +7.4 mV.
