@@ -7,7 +7,7 @@ CONFIG := signoff/snipslope.toml
 RTL := rtl/sequencer.sv
 BENCH_TOP := benches/verilog/column_bench.sv
 
-.PHONY: all cosim test unit rtl-test signoff demo clean
+.PHONY: all cosim test unit rtl-test signoff demo review clean
 
 all: cosim
 
@@ -33,6 +33,10 @@ test: all unit signoff
 demo: all
 	signoff sim $(CONFIG) conversion5 --corner typical
 	signoff sim $(CONFIG) calibration --corner typical --samples 0
+
+# design-review cases too long for CI, results recorded in doc/design_review.rst
+review: all
+	signoff sim $(CONFIG) returning --corner typical
 
 clean:
 	rm -rf $(BUILD)

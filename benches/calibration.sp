@@ -4,14 +4,14 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n trow=2055n
-.param trip_slope=0.1m trip_level=6.6m
+.param trip_slope=0.2m trip_level=6.6m
 .param ramp_r=1k col_r=5k
 
 * row start and trim hold
 vrow row_src 0 pwl(0 0 {trow-7n} 0 {trow-6.9n} {vdd} {trow+3n} {vdd} {trow+3.1n} 0)
 vhold hold_src 0 0
 
-* trip search: a slow ramp past a fixed column
+* trip search: 0.2 mV a clock past a fixed column
 vramp ramp_base 0 0.1
 xramp1 ramp_src ramp_base ramp_row tconv={trow+60*period} slope={trip_slope} tend={trow+324*period}
 vcol col_base 0 0.9
@@ -20,8 +20,8 @@ xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend
 xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
-* The record ends 140 clocks into CONV, which covers trips from -6.6 mV to +7.4 mV.
-.tran 0.5n {trow+200*period}
+* The record ends 80 clocks into CONV, which covers trips from -6.6 mV to +9.4 mV.
+.tran 0.5n {trow+140*period}
 .control
 save v(vc_a) v(dec_a) v(crossed_a)
 run

@@ -4,7 +4,7 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n trow=2055n
-.param trip_slope=0.5m trip_level=66m
+.param trip_slope=1m trip_level=33m
 .param ramp_r=1k col_r=5k
 
 * row start and trim hold
@@ -12,7 +12,7 @@ vrow0 row_base 0 0
 xrow1 row_src row_base row_pulse trow={trow}
 vhold hold_src 0 {vdd}
 
-* trip search: 0.5 mV a clock past a fixed column
+* trip search: 1 mV a clock past a fixed column
 vramp ramp_base 0 0.1
 xramp1 ramp_src ramp_base ramp_row tconv={trow+60*period} slope={trip_slope} tend={trow+324*period}
 vcol col_base 0 0.9
@@ -21,7 +21,8 @@ xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend
 xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
-.tran 0.5n {trow+325*period}
+* The record ends 80 clocks into CONV, which covers trips from -33 mV to +47 mV.
+.tran 0.5n {trow+140*period}
 .control
 save v(vc_a) v(dec_a) v(crossed_a)
 run

@@ -30,23 +30,28 @@ First review
      - Sequencer bench checks CMP_EN before every rise of CONV. Bench
        ``stale`` (typical): column nudged 2 mV between the last refresh
        sample and its compare, mid-span must read 128 plus or minus 1.
+       Schematic run at typical: DEC held the stale "crossed" (1.2 V)
+       before the settle compares and the row read 128.
    * - D2
      - Refresh ran while the ramp and column were still returning, moving
        VC 1.2 mV per bright row, with a 13 ns switch time constant.
      - serious
      - A row samples for 28 clocks before its four refresh cycles. The
        switches are sized for a time constant under 4.5 ns at slow_cold.
-     - Bench ``returning`` (typical): column and ramp through 30 ns RC,
-       alternating full-scale and dark rows, then a trip search. Switch
-       time constant measured at 3.6 ns (schematic, ss, 1.08 V, 0 C).
+     - Bench ``returning`` (typical, ``make review``, outside CI for its
+       length): column and ramp through 30 ns RC, alternating full-scale
+       and dark rows, then a trip search. RETURNING_RESULT Switch time
+       constant 3.6 ns (schematic, ss, 1.08 V, 0 C).
    * - D3
      - The 8-bit count wrapped in the 8 over-range clocks, so full scale
        read 0 and an uncrossed row read 7.
      - serious
      - The bench count holds at 255 from clock 255 until CONV falls.
      - conversion3 has its top level at exactly 0.10 V (must read 255).
-       Bench ``range`` at every corner: past full scale reads 255, above
-       the reset level reads 0.
+       Bench ``range`` (typical, the other corners come with the corners):
+       past full scale reads 255, at and above the reset level reads 0.
+       Schematic runs at typical: conversion3 read 255, 128 and 3, and
+       range read 255, 0, 255 and 0.
    * - D4
      - A one-clock reset left VC at 0.34 V and GN behind GP, so READY rose
        with 10 mV of offset, or the first descent step went the wrong way.
@@ -55,8 +60,9 @@ First review
        rst_n rises.
      - Sequencer bench checks the widths after a one-clock reset. Bench
        ``powerup`` (typical): .ic VC = 0, GP = 0.45 V, GN = 0 and a
-       one-clock reset. The slow_cold case and the reset in mid-descent
-       are pending.
+       one-clock reset. Schematic run at typical: settled at 167 clocks,
+       residual offset 0.2 mV. The slow_cold case and the reset in
+       mid-descent are pending.
    * - D5
      - settle_clocks could not exceed about 123, so a loop still walking
        passed.
@@ -65,7 +71,11 @@ First review
        which no three decisions in a row go the same way, and the first row
        starts at clock 200.
      - ``tools/measure.py`` and its tests. The planted fault that halves
-       the coarse leg is pending.
+       the coarse leg is pending. Schematic calibration runs settled at 167
+       clocks at typical and fast_hot, and at 231 at slow_cold, where the
+       first two row refresh decisions followed the last trim decision the
+       same way (a shift of about two trim steps between the end of
+       calibration and the row refresh, not yet explained).
    * - D6
      - Calibration reach at slow_cold was about 3 sigma.
      - serious

@@ -65,9 +65,47 @@ decides on the rising edge, sees stable controls. After READY, an idle
 refresh (28 sample clocks and four trim cycles) runs whenever 2000 clocks pass
 without a refresh, so VC does not drift away during long pauses between rows.
 
+## Blocks
+
+| Block | File | Contents |
+| --- | --- | --- |
+| sampler | `cells/sampler.sp` | CR and CS of 150 fF and CB of 300 fF (cap_cmim), two 0.7 um / 0.3 um NMOS switches to VBIAS |
+| comparator | `cells/comparator.sp` | PMOS-input double-tail latch, PMOS compensation pair (3 um / 0.5 um) sharing the clocked tail, tail reset, gate charge balance, SR latch and output driver |
+| pump | `cells/pump.sp` | trim (IP/4), fine (IP) and coarse (8 IP) legs from VBN and VBP with cascodes on VBIAS, break-before-make steering into VC or VBIAS, preset switch, 1 pF hold capacitor |
+| column_logic | `cells/column_logic.sp` | clock gating, DEC clear, pump gating, CROSSED with its arming latch, latch enable |
+| count_latch | `cells/count_latch.sp` | one static D latch, placed eight times |
+| bias | `cells/bias.sp` | rppd reference (about 65 kohm) into an NMOS diode, divided to IP and mirrored to VBN and VBP, shared by the array |
+
+The comparator decides on the rising edge of its gated clock. Each gate
+carries a copy of its input device that is inverted while the clock is low,
+so the channel charge that the input pair takes at the clock edge is swapped
+with the copy rather than drawn through the input network. Without it, GP rose
+by about 47 mV for each high phase, the column line's RC carried part of that
+into the next compare, and the trip after one compare differed from the trip
+in continuous conversion by about 1.5 mV at the column, which calibration
+cannot see.
+
+The pump keeps every switch on VC at VBIAS potential when off and moves the
+VC switch only while the VBIAS switch of the same leg is off, so the switch
+charge lands on VC symmetrically at both edges. Its hold leakage at fast_hot
+is 4.3 pA at VC = VBIAS in the block deck `benches/blocks/pump_leakage.sp`.
+
 ## Results
 
 RESULTS
+
+## Simulation
+
+Every figure here is from schematic netlists (no block is drawn yet), with the
+kit's junction areas and the estimated wire loads in `cells/column.sp`. The
+benches run the sequencer in Icarus through d_cosim and drive every control
+and count bit through kit buffer cells, with 50 ps clock edges through 50 ohm,
+a ramp line of 1 kohm and 1 pF and a column line of 5 kohm and 1 pF. The
+simulator runs with `reltol=1e-3` and trapezoidal integration damped by
+`xmu=0.4`, which passed the fast_hot corner where plain trapezoidal
+integration stopped with a time step too small. A typical calibration run
+gave a residual offset within 0.05 mV of a run at `reltol=1e-4` with gear
+integration.
 
 ## Bench CPU time
 
