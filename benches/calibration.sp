@@ -4,7 +4,7 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n trow=2055n
-.param trip_slope=0.2m trip_level=6.6m
+.param trip_slope=0.2m trip_level=4m
 .param ramp_r=1k col_r=5k
 
 * row start and trim hold
@@ -20,10 +20,13 @@ xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend
 xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
-* The record ends 80 clocks into CONV, which covers trips from -6.6 mV to +9.4 mV.
+* The record stops at the first low clock after CROSSED rises, or 80 clocks into CONV, which covers trips from
+* -4.0 mV to +12.0 mV.
 .tran 0.5n {trow+140*period}
+.csparam tconv={trow+60*period}
 .control
-save v(vc_a) v(dec_a) v(crossed_a)
+save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)
+stop when time > $&tconv when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed > probes.vcd
 .endc

@@ -4,7 +4,7 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n trow=2055n
-.param center_slope=0.05m level=6.6m overdrive=2m
+.param center_slope=0.05m level=3.3m overdrive=2m
 .param ramp_r=1k col_r=5k
 
 * row start and trim hold
@@ -13,7 +13,8 @@ xrow1 row_src row_base row_pulse trow={trow}
 vhold hold_src 0 0
 
 * In CONV the ramp steps by twice the overdrive every four clocks, around a centre that rises 0.05 mV a clock
-* from 6.6 mV below the trip, so some compares fall close to 2 mV either side of the trip for any residual offset.
+* from 3.3 mV below a trip at zero offset, so some compares fall close to 2 mV either side of the trip for any
+* residual offset within +-3 mV. The record ends 132 clocks into CONV, as the centre reaches +3.3 mV.
 vramp ramp_base 0 0.1
 xramp1 ramp_mid ramp_base ramp_row tconv={trow+60*period} slope={center_slope} tend={trow+324*period}
 vsquare ramp_src ramp_mid pulse({-overdrive} {overdrive} {trow+60*period} 100p 100p {4*period-100p} {8*period})
@@ -24,7 +25,7 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coar
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 * Only the row's last sample and its conversion are written out.
-.tran 0.5n {trow+324*period} {trow+40*period}
+.tran 0.5n {trow+192*period} {trow+40*period}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,7 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n trow1=2055n trow2=22055n
-.param trip_slope=0.05m trip_level=6.6m
+.param trip_slope=0.05m trip_level=3m
 .param ramp_r=1k col_r=5k
 
 * rows at clocks 200 and 2200, trim_hold from clock 190
@@ -24,10 +24,12 @@ xcol2 col_src col_mid column_row tstep={trow2+43*period} level={trip_level} tend
 xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
+* The second search stops at the first low clock after CROSSED rises; both cover trips from -3.0 mV to +10.2 mV.
 .tran 0.5n {trow2+325*period}
 .csparam conv1={trow1+60*period} conv2={trow2+60*period}
 .control
-save v(vc_a) v(dec_a) v(crossed_a)
+save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)
+stop when time > $&conv2 when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed > probes.vcd
 meas tran vc_first find v(vc_a) at=$&conv1

@@ -4,7 +4,7 @@
 .include lib/rows.inc
 
 .param period=10n trst=12n trow=2015n
-.param trip_slope=0.2m trip_level=6.6m
+.param trip_slope=0.2m trip_level=4m
 .param ramp_r=1k col_r=5k
 
 vrow0 row_base 0 0
@@ -21,10 +21,13 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coar
 
 .ic v(vc_a)=0 v(xcol.gp)=0.45 v(xcol.gn)=0
 
-* The record ends 80 clocks into CONV, which covers trips from -6.6 mV to +9.4 mV.
+* The record stops at the first low clock after CROSSED rises, or 80 clocks into CONV, which covers trips from
+* -4.0 mV to +12.0 mV.
 .tran 0.5n {trow+140*period}
+.csparam tconv={trow+60*period}
 .control
-save v(vc_a) v(dec_a) v(crossed_a)
+save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)
+stop when time > $&tconv when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed > probes.vcd
 .endc

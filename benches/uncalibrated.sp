@@ -1,10 +1,10 @@
-* snipslope uncalibrated: reset with trim_hold high, then a coarse trip search in a row at clock 200
+* snipslope uncalibrated: reset with trim_hold high, then a coarse trip search in a row at clock 180
 .include ../cells/column.sp
 .include lib/rig.inc
 .include lib/rows.inc
 
-.param period=10n trst=52n trow=2055n
-.param trip_slope=1m trip_level=33m
+.param period=10n trst=52n trow=1855n
+.param trip_slope=1m trip_level=30m
 .param ramp_r=1k col_r=5k
 
 * row start and trim hold
@@ -21,10 +21,14 @@ xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend
 xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
-* The record ends 80 clocks into CONV, which covers trips from -33 mV to +47 mV.
+* The row starts soon after READY, which rises at clock 167 as in use, since no refresh is measured here.
+* The record stops at the first low clock after CROSSED rises, or 80 clocks into CONV, which covers trips from
+* -30 mV to +50 mV.
 .tran 0.5n {trow+140*period}
+.csparam tconv={trow+60*period}
 .control
-save v(vc_a) v(dec_a) v(crossed_a)
+save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)
+stop when time > $&tconv when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed > probes.vcd
 .endc

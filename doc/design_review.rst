@@ -135,8 +135,10 @@ These cases were found by reading the plan after the first review.
        so it cannot set before the first compare of CONV. The count is 0
        from the rise of CONV until the first falling edge after it, so the
        latches always load 0 first.
-     - Bench ``range``: a 255 row followed by rows at and just above the
-       reset level, at every corner.
+     - Bench ``range`` (row ``range_codes``, typical; slow_cold and
+       fast_hot come with the corners): a row 50 mV past full scale, then a
+       row at the reset level, then exactly full scale, then a row 10 mV
+       above the reset level. Schematic run at typical: 255, 0, 255, 0.
    * - R2
      - Rows may pause for milliseconds after READY. At fast_hot, 20 pA on
        0.9 pF moves VC 22 mV in 1 ms, about 12 mV at the column.

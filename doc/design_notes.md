@@ -124,3 +124,17 @@ ngspice's trtol at 7 despite the XSPICE bridges (`set xtrtol=7`) was faster
 still but changed the trim dither's decisions, so it is not used. The
 calibration record was also cut from 540 to 400 clocks, with a trip search
 of 0.1 mV a clock that covers -6.6 mV to +7.4 mV.
+
+**CI over its time limit.** With every bench in place, a full CI run was
+estimated at 105 to 130 minutes on 8 cores, over the 120-minute limit. The
+trip searches (calibration, powerup, uncalibrated, drift) now stop at the first
+low clock after CROSSED rises, with ngspice's `stop when`, and start their
+ramps closer to the trip; the delay record ends 132 clocks into CONV. A stop at
+the crossing itself lost CROSSED's last event from the digital probe dump, so
+the measurement found no trip; the stop waits for the low clock. The stop
+condition reads the clock node, which must be among the saved vectors, or
+ngspice fails with "no such node". `set xtrtol=3` cut a calibration run by a
+further fifth but moved its residual offset by 0.1 mV (-0.25 mV against
+-0.15 mV, typical sample 0, a search of 0.05 mV a clock); with no reference
+run to say which is closer, it is not used.
+
