@@ -40,7 +40,10 @@ First review
        switches are sized for a time constant under 4.5 ns at slow_cold.
      - Bench ``returning`` (typical, ``make review``, outside CI for its
        length): column and ramp through 30 ns RC, alternating full-scale
-       and dark rows, then a trip search. RETURNING_RESULT Switch time
+       and dark rows, then a trip search. Schematic run at typical
+       (``make review``): VC moved 0.13 mV over the four rows (0.45408 V
+       to 0.45395 V), the rows read 255, 2, 255 and 2 (at most 0.4 LSB
+       off), and the trip search after them found 0.25 mV of offset. Switch time
        constant 3.6 ns (schematic, ss, 1.08 V, 0 C).
    * - D3
      - The 8-bit count wrapped in the 8 over-range clocks, so full scale

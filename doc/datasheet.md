@@ -101,11 +101,12 @@ kit's junction areas and the estimated wire loads in `cells/column.sp`. The
 benches run the sequencer in Icarus through d_cosim and drive every control
 and count bit through kit buffer cells, with 50 ps clock edges through 50 ohm,
 a ramp line of 1 kohm and 1 pF and a column line of 5 kohm and 1 pF. The
-simulator runs with `reltol=1e-3` and trapezoidal integration damped by
-`xmu=0.4`, which passed the fast_hot corner where plain trapezoidal
-integration stopped with a time step too small. A typical calibration run
-gave a residual offset within 0.05 mV of a run at `reltol=1e-4` with gear
-integration.
+simulator runs with `reltol=1e-3` and gear integration. Trapezoidal
+integration damped by `xmu=0.4` ran about a fifth faster, but 3 of the 60
+calibration runs of a CI run stopped with a time step too small (typical
+samples 13 and 17, slow_cold sample 12); gear integration ran both typical
+ones through, with residual offsets within one 0.2 mV search step of runs at
+`reltol=1e-4`.
 
 ## Bench CPU time
 

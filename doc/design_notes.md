@@ -138,3 +138,20 @@ further fifth but moved its residual offset by 0.1 mV (-0.25 mV against
 -0.15 mV, typical sample 0, a search of 0.05 mV a clock); with no reference
 run to say which is closer, it is not used.
 
+**Time step too small in 3 of 60 calibration runs.** In a CI run with
+trapezoidal integration (`reltol=1e-3 xmu=0.4`), typical samples 13 and 17
+and slow_cold sample 12 stopped with "Timestep too small" during the descent.
+With gear integration at `reltol=1e-3` both typical samples ran through
+(about 210 s of CPU against 295 s at `reltol=1e-4`), with residual offsets of
+0 and 0.4 mV against 0 and 0.2 mV at `reltol=1e-4`. All benches now use gear.
+
+**Settle at slow_cold.** Some slow_cold samples print 235 or 239 clocks: the
+last trim dither decision and the first two row-refresh decisions go the same
+way, so the trip sits one or two trim steps apart between the end of
+calibration and the first refresh. Doubling both sampling switches (tau 1.8 ns
+against 3.6 ns) left sample 0 at 231 clocks, so incomplete sampling in the
+two-clock calibration cycles is not the cause. At `reltol=1e-4` sample 0
+settled at 167 clocks but sample 5 then printed 239 (it printed 167 at
+`reltol=1e-3`), so solver tolerance is not the cause either. The cause is
+still open.
+
