@@ -31,7 +31,8 @@ First review
        ``stale`` (typical): column nudged 2 mV between the last refresh
        sample and its compare, mid-span must read 128 plus or minus 1.
        Schematic run at typical: DEC held the stale "crossed" (1.2 V)
-       before the settle compares and the row read 128.
+       before the settle compares and the row read 127 (CI run of
+       40f9f27, gear integration; 128 with trapezoidal integration).
    * - D2
      - Refresh ran while the ramp and column were still returning, moving
        VC 1.2 mV per bright row, with a 13 ns switch time constant.
@@ -53,8 +54,9 @@ First review
      - conversion3 has its top level at exactly 0.10 V (must read 255).
        Bench ``range`` (typical, the other corners come with the corners):
        past full scale reads 255, at and above the reset level reads 0.
-       Schematic runs at typical: conversion3 read 255, 128 and 3, and
-       range read 255, 0, 255 and 0.
+       Schematic runs at typical (CI run of 40f9f27): conversion3 read
+       255, 127 and 3, and range read 255, 0, 255 and 0. At fast_hot
+       conversion3 read 251 for full scale; row codes_corners is pending.
    * - D4
      - A one-clock reset left VC at 0.34 V and GN behind GP, so READY rose
        with 10 mV of offset, or the first descent step went the wrong way.
@@ -74,11 +76,12 @@ First review
        which no three decisions in a row go the same way, and the first row
        starts at clock 200.
      - ``tools/measure.py`` and its tests. The planted fault that halves
-       the coarse leg is pending. Schematic calibration runs settled at 167
-       clocks at typical and fast_hot, and at 231 at slow_cold, where the
-       first two row refresh decisions followed the last trim decision the
-       same way (a shift of about two trim steps between the end of
-       calibration and the row refresh, not yet explained).
+       the coarse leg is pending. In the CI run of 40f9f27 (schematic),
+       all 20 fast_hot samples settled at 167 clocks, and 3 typical and 5
+       slow_cold samples printed 231 to 239: the first row-refresh compare
+       decides against the dither's trip and the next three compares walk
+       VC back. Cause still open; the row is pending, see
+       ``doc/design_notes.md``.
    * - D6
      - Calibration reach at slow_cold was about 3 sigma.
      - serious

@@ -24,7 +24,35 @@ The design is described in `doc/datasheet.md`, the review of its plan in
 
 ## Results
 
-RESULTS_TABLE
+The table below is signoff's `spec/table.md` from a CI run of commit
+40f9f27 (`signoff run signoff/snipslope.toml`, 2026-12-25). Every analog
+figure is from schematic netlists: no block is drawn yet, so none is from an
+extracted layout, and the model rows wait for the model. The sequencer rows
+come from Icarus and from the stock OpenROAD flow. The two missed rows stand in
+`signoff/pending` with their best figures; that run's verdict was SIGNOFF FAIL
+because codes_corners was not yet on that list.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Residual offset after calibration, magnitude, column-referred | at most 1.5 | 0.6 | mV | fast_hot sample 10 | 0 | 0.6 | met on the schematic |
+| Calibration settled, clocks after reset | at most 200 | 239 | clocks | typical sample 2 | 167 | 239 | missed on the schematic |
+| Offset before calibration, sigma of 20 samples, reported only | no limit | 6.6481 | mV | typical, sigma of 20 samples | 6.6481 | 6.6481 | measured on the schematic (stretch) |
+| Offset drift over a 20 us row | at most 0.5 | 0 | mV | fast_hot | 0 | 0 | met on the schematic |
+| Clock-to-output delay at 2 mV overdrive, 100 MHz clock | at most 2 | 1.3159 | ns | slow_cold | 0.5259 | 1.3159 | met on the schematic |
+| Code error at five input levels | at most 1 | 1 | LSB | typical | 1 | 1 | met on the schematic |
+| Code error at three input levels, near each end and mid-span | at most 1 | 4 | LSB | fast_hot | 0.2 | 4 | missed on the schematic |
+| Column power while converting | at most 60 | 35.92 | uW | typical | 35.92 | 35.92 | met on the schematic |
+| Model against transistors, residual offset after calibration | at most 0.5 |  | mV |  |  |  | not measured |
+| Column fixed-pattern offset sigma over 1000 columns, from the model | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
+| Sequencer self-checking bench, failed checks | at most 0 | 0 | checks | typical | 0 | 0 | met |
+| Sequencer outputs unknown after reset, Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
+| Sequencer routed by the stock OpenROAD flow, violations | at most 0 | 0 | violations | typical | 0 | 0 | met |
+| Sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 1.997 | ns | typical | 1.997 | 1.997 | met |
+| Sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.184 | ns | typical | 0.184 | 0.184 | met |
+| Mid-span code after a stale crossed decision (D1) | at most 1 | 1 | LSB | typical | 1 | 1 | met on the schematic |
+| Codes past full scale and at or above the reset level, after 255 rows (D3, R1) | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
+| Residual offset after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 1.5 | 0.2 | mV | typical | 0.2 | 0.2 | met on the schematic |
+| Calibration settled after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 200 | 167 | clocks | typical | 167 | 167 | met on the schematic |
 
 ## Layout of the repository
 

@@ -92,7 +92,31 @@ is 4.3 pA at VC = VBIAS in the block deck `benches/blocks/pump_leakage.sp`.
 
 ## Results
 
-RESULTS
+Figures from schematic netlists at the kit's corners (typical: tt, 1.20 V,
+27 C; slow_cold: ss, 1.08 V, 0 C, wcs passives; fast_hot: ff, 1.32 V, 85 C,
+bcs passives), from the CI run of commit 40f9f27 (`signoff run`, gear
+integration, `reltol=1e-3`). No figure is from an extracted layout or from the
+model yet. The whole row table is in the README.
+
+| Figure | typical | slow_cold | fast_hot | Limit |
+| --- | --- | --- | --- | --- |
+| Residual offset after calibration, worst of 20 samples (0.2 mV search step) | 0.4 mV | 0.2 mV | 0.6 mV | 1.5 mV |
+| Calibration settled, worst of 20 samples | 239 clocks (17 of 20 at 167) | 239 clocks (15 of 20 at 167) | 167 clocks | 200 clocks, missed |
+| Offset before calibration, sigma of 20 samples | 6.65 mV | | | reported only |
+| Offset drift over a 20 us row | | | 0 mV (0.05 mV search step) | 0.5 mV |
+| Clock-to-output delay at 2 mV overdrive | 0.75 ns | 1.32 ns | 0.53 ns | 2 ns |
+| First-stage time, beside the delay | 0.35 ns | 0.62 ns | 0.24 ns | |
+| Codes at five levels (6, 64, 127, 191, 249 read) | 1 LSB | | | 1 LSB |
+| Codes at three levels, full scale, mid-span, near dark | 1 LSB (255, 127, 3) | 0.2 LSB (255, 128, 3) | 4 LSB (251, 127, 3) | 1 LSB, missed at fast_hot |
+| Column power while converting | 35.9 uW | | | 60 uW |
+
+The design-review cases at typical (schematic, same run): a stale crossed
+decision before CONV read 127 for mid-span (D1); past full scale, at the reset
+level, exactly full scale and 10 mV above the reset level read 255, 0, 255 and
+0 (D3, R1); a one-clock reset from VC = 0 and GN = 0 settled at 167 clocks
+with 0.2 mV of residual offset (D4). The returning-input case (D2), run outside
+CI by `make review` with trapezoidal integration before the change to gear,
+read 255, 2, 255 and 2 in alternating rows and left 0.25 mV of offset.
 
 ## Simulation
 
@@ -110,4 +134,29 @@ ones through, with residual offsets within one 0.2 mV search step of runs at
 
 ## Bench CPU time
 
-CPUTIME
+Wall time of each run in the CI run of commit 40f9f27, on 8 cores with 8
+runs at a time, so each is close to the run's CPU time under that load
+(runs of this session alone took 10 % to 25 % less). signoff starts the runs in
+the order of the rows.
+
+| Bench | Runs | Time of one run | What it simulates |
+| --- | --- | --- | --- |
+| calibration | 60 | 197 s median, 220 s worst | reset, calibration, a row at clock 200, trip search stopped after the crossing |
+| uncalibrated | 20 | 194 s median, 211 s worst | reset with trim_hold, a coarse trip search |
+| drift | 1 | 1363 s | two rows 20 us apart, trip searches |
+| delay | 3 | 346 s median, 372 s worst | one row, 132 clocks of CONV |
+| conversion5 | 1 | 2781 s | calibration and five rows with the count latches |
+| conversion3 | 3 | 1820 s median, 1869 s worst | calibration and three rows |
+| stale | 1 | 769 s | one row with the nudged column |
+| range | 1 | 2330 s | four rows |
+| powerup | 1 | 244 s | reset from VC = 0, calibration, trip search |
+| sequencer | 1 | under 1 min | Icarus benches |
+| flow | 1 | 3 min | stock OpenROAD flow |
+| returning (outside CI) | 1 | 2005 s of CPU | five rows through 30 ns RC |
+
+The whole CI run took 79 minutes, over the 30-minute aim of the design
+review and inside the 120-minute limit. The critical path is the 80
+calibration and uncalibrated runs (about 33 minutes on 8 cores) followed by
+conversion5, which signoff starts after them and which runs 46 minutes on one
+core. Cutting conversion5's record (the rows must run their whole CONV) or
+running it earlier is the next step toward the aim.

@@ -152,6 +152,32 @@ calibration and the first refresh. Doubling both sampling switches (tau 1.8 ns
 against 3.6 ns) left sample 0 at 231 clocks, so incomplete sampling in the
 two-clock calibration cycles is not the cause. At `reltol=1e-4` sample 0
 settled at 167 clocks but sample 5 then printed 239 (it printed 167 at
-`reltol=1e-3`), so solver tolerance is not the cause either. The cause is
-still open.
+`reltol=1e-3`), so solver tolerance is not the cause either. A probe of
+sample 0 with gear integration (which settled at 167 there) showed the held
+gate difference at each compare: -46.5 uV in every dither and refresh cycle,
+and -41.5 uV at the first refresh compare after the 28 sample clocks, a
+difference of 5 uV, about a fifth of a trim step. The input network therefore
+does not explain a shift of one or two trim steps. Nor does the
+comparator's own history: with its gates driven, the block deck
+`benches/blocks/comparator_history.sp` found the same trip (1.424 mV, ss,
+1.08 V, 0 C) within 0.4 uV for compares every four clocks and for one compare
+after 80 idle clocks. In the column, typical sample 2 (gear) shows where it
+goes wrong: only the first refresh compare decides against the dither's trip,
+as if the trip had moved by more than 0.15 mV of VC (about 36 uV at the
+gate), and the next three compares walk VC back. At that compare the held
+gate difference is 3.3 uV off the dither compares and the kickback in the
+first 50 ps after the clock edge 17 uV off; VC, VBIAS and the comparator's
+internal nodes before the edge match the dither compares. The cause is still
+open. Two ways out to try next: a first refresh cycle whose pump does not
+fire, or calibration cycles that sample as long as the row does.
+
+**Full scale read 251 at fast_hot.** In the CI run, conversion3 at fast_hot
+read 251 for the full-scale level (exactly 0.10 V), 4 LSB early, while
+typical and slow_cold read 255. In a full-scale row GP starts CONV near
+0.05 V, so the off NMOS sampling switch from VBIAS sees a slightly negative
+gate-source voltage. A DC check at ff and 85 C gave 2.4 nA into GP at
+GP = 0.05 V and 0.11 nA at 0.15 V for the 0.7 um / 0.3 um switch, 1.2 nA for
+L = 1 um and 0.33 nA for two 0.7 um / 0.3 um devices in series. Charge that
+pulls GP up makes the comparator trip early. Not yet confirmed in the column
+and not yet fixed; a series pair (stack effect) is the first fix to try.
 
