@@ -24,13 +24,13 @@ The design is described in `doc/datasheet.md`, the review of its plan in
 
 ## Results
 
-The table below is signoff's `spec/table.md` from a CI run of commit
-40f9f27 (`signoff run signoff/snipslope.toml`, 2026-12-25). Every analog
-figure is from schematic netlists: no block is drawn yet, so none is from an
-extracted layout, and the model rows wait for the model. The sequencer rows
-come from Icarus and from the stock OpenROAD flow. The two missed rows stand in
-`signoff/pending` with their best figures; that run's verdict was SIGNOFF FAIL
-because codes_corners was not yet on that list.
+The table below is signoff's `spec/table.md` from the CI run (`bash .ci/run`
+on a clean clone, empty HOME) of commit bdf3b2e on 2026-12-25, 77 minutes on 8
+cores, whose verdict was SIGNOFF OPEN (not signed off). Every analog figure is
+from schematic netlists: no block is drawn yet, so none is from an extracted
+layout, and the model rows wait for the model. The sequencer rows come from
+Icarus and from the stock OpenROAD flow. The missed rows stand in
+`signoff/pending` with their best figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

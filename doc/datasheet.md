@@ -94,8 +94,8 @@ is 4.3 pA at VC = VBIAS in the block deck `benches/blocks/pump_leakage.sp`.
 
 Figures from schematic netlists at the kit's corners (typical: tt, 1.20 V,
 27 C; slow_cold: ss, 1.08 V, 0 C, wcs passives; fast_hot: ff, 1.32 V, 85 C,
-bcs passives), from the CI run of commit 40f9f27 (`signoff run`, gear
-integration, `reltol=1e-3`). No figure is from an extracted layout or from the
+bcs passives), from the CI runs of commits 40f9f27 and bdf3b2e, which gave
+the same figures (`signoff run`, gear integration, `reltol=1e-3`). No figure is from an extracted layout or from the
 model yet. The whole row table is in the README.
 
 | Figure | typical | slow_cold | fast_hot | Limit |
@@ -136,7 +136,7 @@ ones through, with residual offsets within one 0.2 mV search step of runs at
 
 Wall time of each run in the CI run of commit 40f9f27, on 8 cores with 8
 runs at a time, so each is close to the run's CPU time under that load
-(runs of this session alone took 10 % to 25 % less). signoff starts the runs in
+(the same benches run with five others beside them took about 10 % less). signoff starts the runs in
 the order of the rows.
 
 | Bench | Runs | Time of one run | What it simulates |
@@ -154,8 +154,8 @@ the order of the rows.
 | flow | 1 | 3 min | stock OpenROAD flow |
 | returning (outside CI) | 1 | 2005 s of CPU | five rows through 30 ns RC |
 
-The whole CI run took 79 minutes, over the 30-minute aim of the design
-review and inside the 120-minute limit. The critical path is the 80
+The whole CI run took 79 minutes (77 minutes for bdf3b2e), over the
+30-minute aim of the design review and inside the 120-minute limit. The critical path is the 80
 calibration and uncalibrated runs (about 33 minutes on 8 cores) followed by
 conversion5, which signoff starts after them and which runs 46 minutes on one
 core. Cutting conversion5's record (the rows must run their whole CONV) or

@@ -178,6 +178,17 @@ typical and slow_cold read 255. In a full-scale row GP starts CONV near
 gate-source voltage. A DC check at ff and 85 C gave 2.4 nA into GP at
 GP = 0.05 V and 0.11 nA at 0.15 V for the 0.7 um / 0.3 um switch, 1.2 nA for
 L = 1 um and 0.33 nA for two 0.7 um / 0.3 um devices in series. Charge that
-pulls GP up makes the comparator trip early. Not yet confirmed in the column
-and not yet fixed; a series pair (stack effect) is the first fix to try.
+pulls GP up makes the comparator trip early. With both switches as stacked
+pairs of 1.4 um / 0.3 um devices (same on-resistance, a third of the off
+leakage) conversion3 at fast_hot still read 251, so the switch is not the
+cause. A DC check of the gate current of one 10 um / 0.3 um PMOS, source and
+drain at 1.32 V as in the balance copy while the clock is low, at ff and
+85 C, gave 1.44 nA into GP at GP = 0.05 V and 0.36 nA at 0.45 V. The input
+device, inverted while the clock is high, sees the same. GN stays at VBIAS,
+so in a bright row GP would gain about 1 nA more than GN for the first part
+of CONV. But the CI run's conversion3 deck at fast_hot, rerun against a copy of
+the kit's models with the gate current switched off (swigate = 0), still
+crossed 4 clocks early and read 251, so gate current is not the cause either.
+The cause is still open; a solver check (the same run at `reltol=1e-4`, and
+with trapezoidal integration) is the next step.
 
