@@ -189,6 +189,8 @@ so in a bright row GP would gain about 1 nA more than GN for the first part
 of CONV. But the CI run's conversion3 deck at fast_hot, rerun against a copy of
 the kit's models with the gate current switched off (swigate = 0), still
 crossed 4 clocks early and read 251, so gate current is not the cause either.
-The cause is still open; a solver check (the same run at `reltol=1e-4`, and
-with trapezoidal integration) is the next step.
+The same deck with trapezoidal integration (`reltol=1e-3 xmu=0.4`) read 252,
+so the integration method moves the full-scale code by one LSB but does not
+remove the error. A run at `reltol=1e-4` with gear integration was started and
+did not finish in the time it was given. The cause is still open.
 
