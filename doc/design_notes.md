@@ -191,6 +191,9 @@ the kit's models with the gate current switched off (swigate = 0), still
 crossed 4 clocks early and read 251, so gate current is not the cause either.
 The same deck with trapezoidal integration (`reltol=1e-3 xmu=0.4`) read 252,
 so the integration method moves the full-scale code by one LSB but does not
-remove the error. A run at `reltol=1e-4` with gear integration was started and
-did not finish in the time it was given. The cause is still open.
+remove the error. At `reltol=1e-4` with gear integration it read 253. The
+error shrinks as the solver tightens (4, 3, then 2 LSB early), which points
+at charge lost numerically on the floating GP node over the conversion as at
+least part of the cause; a tighter run still, or a charge-conserving check of
+GP, is the next step. The cause is still open.
 
