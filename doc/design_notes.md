@@ -145,9 +145,10 @@ With gear integration at `reltol=1e-3` both typical samples ran through
 (about 210 s of CPU against 295 s at `reltol=1e-4`), with residual offsets of
 0 and 0.4 mV against 0 and 0.2 mV at `reltol=1e-4`. All benches now use gear.
 
-**Settle at slow_cold.** Some slow_cold samples print 235 or 239 clocks: the
-last trim dither decision and the first two row-refresh decisions go the same
-way, so the trip sits one or two trim steps apart between the end of
+**Settle at slow_cold and typical.** With trapezoidal integration some
+slow_cold samples printed 231 to 239 clocks, and in the CI runs with gear
+integration 5 slow_cold and 3 typical samples print 231 to 239: three
+decisions around the first row refresh go the same way, so the trip sits one or two trim steps apart between the end of
 calibration and the first refresh. Doubling both sampling switches (tau 1.8 ns
 against 3.6 ns) left sample 0 at 231 clocks, so incomplete sampling in the
 two-clock calibration cycles is not the cause. At `reltol=1e-4` sample 0
