@@ -4,9 +4,11 @@
 // and sample, then runs the calibration cycles (sample, one compare, one pump
 // window) down the descent and dither lists and raises ready. A row_start
 // then runs the row sample window, the trim refresh cycles, the settle clocks
-// and the conversion, and an idle refresh runs whenever no refresh has run for
-// IDLE_REFRESH_CLOCKS. Every output is registered on the falling clock edge,
-// so it is stable around the rising edge at which the comparators decide.
+// and the conversion. A row_start on the last conversion clock starts the next
+// row at once, and one earlier in a row is ignored. An idle refresh runs
+// whenever no refresh has run for IDLE_REFRESH_CLOCKS. Every output is
+// registered on the falling clock edge, so it is stable around the rising edge
+// at which the comparators decide.
 
 module sequencer #(
     parameter int RESET_CLOCKS = 16,
@@ -121,8 +123,11 @@ module sequencer #(
 
     phase_done = (count == '0);
     refresh_due = (timer >= TIMER_WIDTH'(IDLE_REFRESH_CLOCKS - 1));
+    // A request seen on the last CONV clock starts the next row straight after
+    // CONV, so rows run back to back at the row length. Earlier ones are dropped.
     row_accepted = row_request && (state == IDLE || state == IDLE_SAMPLE ||
-                                   (state == REFRESH && !in_row));
+                                   (state == REFRESH && !in_row) ||
+                                   (state == CONVERT && phase_done));
 
     if (state == CALIBRATE) last_cycle = (cycle == CYCLE_WIDTH'(CALIBRATION_CYCLES - 1));
     else last_cycle = (cycle == CYCLE_WIDTH'(REFRESH_CYCLES - 1));

@@ -10,10 +10,13 @@ module sequencer_tb;
   localparam int TRIM_DITHER = 16;
   localparam int READY_CLOCK = 167;
   localparam int ROW_SAMPLE = 28;
+  localparam int CYCLE_SAMPLE = 2;
   localparam int REFRESH_CYCLES = 4;
   localparam int SETTLE = 16;
   localparam int CONV = 264;
   localparam int ROW_LENGTH = 324;
+  localparam int CONV_DELAY = ROW_SAMPLE + 4 * REFRESH_CYCLES + SETTLE;
+  localparam int SERIES_ROWS = 6;
   localparam int REFRESH_INTERVAL = 2000;
   localparam int MODEL_CLOCKS = 6000;
 
@@ -113,7 +116,7 @@ module sequencer_tb;
   task automatic model_row(input int first, input bit hold);
     int conv_first;
     model_refresh(first, hold);
-    conv_first = first + ROW_SAMPLE + 4 * REFRESH_CYCLES + SETTLE;
+    conv_first = first + CONV_DELAY;
     paint(CMP_EN, conv_first - 2, conv_first - 1);
     paint(CMP_EN, conv_first, conv_first + CONV - 1);
     paint(CONVERT, conv_first, conv_first + CONV - 1);
@@ -179,6 +182,7 @@ module sequencer_tb;
   logic [1:0] cmp_en_history = '0;
   logic conv_before = 1'b0;
   int conv_rises = 0;
+  int compared_conv_rises = 0;
 
   always @(posedge clk) begin
     if (rst_n) begin
@@ -186,6 +190,7 @@ module sequencer_tb;
         conv_rises++;
         if (cmp_en_history != 2'b11)
           fail($sformatf("cmp_en %b on the two clocks before conv rose", cmp_en_history));
+        else compared_conv_rises++;
       end
       cmp_en_history = {cmp_en_history[0], cmp_en};
       conv_before = conv;
@@ -215,9 +220,83 @@ module sequencer_tb;
     previous = actual;
   end
 
+  // Conversion and sample windows as first clock and length
+  int conv_firsts[$];
+  int conv_lengths[$];
+  int sample_firsts[$];
+  int sample_lengths[$];
+  int conv_open = -1;
+  int sample_open = -1;
+
+  always @(posedge clk) begin
+    if (!rst_n) begin
+      conv_open = -1;
+      sample_open = -1;
+    end else begin
+      if (conv && conv_open < 0) conv_open = clock_number;
+      if (!conv && conv_open >= 0) begin
+        conv_firsts.push_back(conv_open);
+        conv_lengths.push_back(clock_number - conv_open);
+        conv_open = -1;
+      end
+      if (sample && sample_open < 0) sample_open = clock_number;
+      if (!sample && sample_open >= 0) begin
+        sample_firsts.push_back(sample_open);
+        sample_lengths.push_back(clock_number - sample_open);
+        sample_open = -1;
+      end
+    end
+  end
+
   task automatic expect_equal(input string name, input int value, input int wanted);
     if (value != wanted) fail($sformatf("%s = %0d, expected %0d", name, value, wanted));
     else $display("ok   %s = %0d", name, value);
+  endtask
+
+  // Series of rows
+  int series_firsts[$];
+
+  task automatic clear_windows();
+    conv_firsts.delete();
+    conv_lengths.delete();
+    sample_firsts.delete();
+    sample_lengths.delete();
+    compared_conv_rises = 0;
+    series_firsts.delete();
+  endtask
+
+  // Sends row_start pulses at a fixed pitch and paints the rows that must run
+  task automatic send_series(input int first, input int pitch, input bit alternate);
+    for (int n = 0; n < SERIES_ROWS; n++)
+      if (!alternate || n % 2 == 0) begin
+        series_firsts.push_back(first + n * pitch);
+        model_row(first + n * pitch, 1'b0);
+      end
+    for (int n = 0; n < SERIES_ROWS; n++) pulse_row_start(first + n * pitch - 1);
+    wait_interval(series_firsts[$] + ROW_LENGTH + 5);
+  endtask
+
+  // The first refresh cycle samples on for two more clocks, so the pulse at a
+  // row start is 30 clocks long and holds the 28-clock row sample window.
+  task automatic check_series(input string name);
+    int conv_windows = 0;
+    int sample_windows = 0;
+    expect_equal({name, ": conversions"}, conv_firsts.size(), series_firsts.size());
+    foreach (series_firsts[i]) begin
+      if (i < conv_firsts.size() && conv_firsts[i] == series_firsts[i] + CONV_DELAY &&
+          conv_lengths[i] == CONV)
+        conv_windows++;
+      foreach (sample_firsts[j])
+        if (sample_firsts[j] == series_firsts[i] &&
+            sample_lengths[j] == ROW_SAMPLE + CYCLE_SAMPLE)
+          sample_windows++;
+    end
+    expect_equal({name, ": conversion windows of 264 clocks in place"}, conv_windows,
+                 series_firsts.size());
+    expect_equal({name, ": sample pulses of 30 clocks at the row starts"}, sample_windows,
+                 series_firsts.size());
+    expect_equal({name, ": conversions after two compares"}, compared_conv_rises,
+                 series_firsts.size());
   endtask
 
   initial begin
@@ -240,7 +319,8 @@ module sequencer_tb;
     model_row(row, 1'b0);
     pulse_row_start(row - 1);
     pulse_row_start(row + 100);
-    pulse_row_start(row + ROW_LENGTH - 1);
+    // The last row_start that is still ignored comes on the last CONV clock but one
+    pulse_row_start(row + ROW_LENGTH - 2);
     refresh = row + ROW_SAMPLE + 4 * REFRESH_CYCLES + REFRESH_INTERVAL;
     model_refresh(refresh, 1'b0);
     wait_interval(refresh + 10);
@@ -308,6 +388,22 @@ module sequencer_tb;
     model_row(row, 1'b0);
     pulse_row_start(row - 1);
     wait_interval(row + ROW_LENGTH + 5);
+
+    // Rows at the datasheet pitch run back to back
+    model_power_up(1'b0);
+    apply_reset(1);
+    wait_interval(READY_CLOCK + 1);
+    clear_windows();
+    row = 180;
+    send_series(row, ROW_LENGTH, 1'b0);
+    check_series("rows at 324 clocks");
+
+    // One clock short of the row, a row_start lands on the last CONV clock but one
+    // and is ignored, so only every second row runs
+    row = series_firsts[$] + ROW_LENGTH + 200;
+    clear_windows();
+    send_series(row, ROW_LENGTH - 1, 1'b1);
+    check_series("rows at 323 clocks");
 
     $display("conversions checked = %0d", conv_rises);
     $display("failures = %0d", failures);
