@@ -1,11 +1,12 @@
 * snipslope calibration: reset, calibration, and a fine trip search in a row at clock 200
 .include ../cells/column.sp
+.include lib/lines.inc
 .include lib/rig.inc
 .include lib/rows.inc
 
 .param period=10n trst=52n trow=2055n
 .param trip_slope=0.2m trip_level=4m
-.param ramp_r=1k col_r=5k
+.param ramp_r=1k col_r=5k inject=0
 
 * row start and trim hold
 vrow row_src 0 pwl(0 0 {trow-7n} 0 {trow-6.9n} {vdd} {trow+3n} {vdd} {trow+3.1n} 0)
@@ -13,11 +14,17 @@ vhold hold_src 0 0
 
 * trip search: 0.2 mV a clock past a fixed column
 vramp ramp_base 0 0.1
-xramp1 ramp_src ramp_base ramp_row tconv={trow+60*period} slope={trip_slope} tend={trow+324*period}
+xramp1 ramp_row_out ramp_base ramp_row tconv={trow+60*period} slope={trip_slope} tend={trow+324*period}
 vcol col_base 0 0.9
 xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend={trow+324*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+* injected offset
+* The ramp line steps by inject whenever SAMPLE is low, which the comparator
+* sees as a column-referred offset of that size in every compare. The ramp
+* line settles within a nanosecond, where the column line would take a clock.
+binject ramp_src ramp_row_out v={inject}*(1-v(sample_a)/{vdd})
+
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 * The record stops at the first low clock after CROSSED rises, or 80 clocks into CONV, which covers trips from

@@ -1,5 +1,6 @@
 * snipslope powerup: VC at 0, GN at 0 and a one-clock reset, then calibration and a trip search at clock 200
 .include ../cells/column.sp
+.include lib/lines.inc
 .include lib/rig.inc
 .include lib/rows.inc
 
@@ -16,7 +17,7 @@ xramp1 ramp_src ramp_base ramp_row tconv={trow+60*period} slope={trip_slope} ten
 vcol col_base 0 0.9
 xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend={trow+324*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 .ic v(vc_a)=0 v(xcol.gp)=0.45 v(xcol.gn)=0

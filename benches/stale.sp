@@ -1,5 +1,6 @@
 * snipslope stale: column nudged 2 mV between the last refresh sample and its compare, then a mid-span row
 .include ../cells/column.sp
+.include lib/lines.inc
 .include lib/rig.inc
 .include lib/count.inc
 .include lib/rows.inc
@@ -22,7 +23,7 @@ vnudge col_nudge col_base pwl(0 0 {trow1+42*period} 0 {trow1+42*period+1n} {nudg
 + {trow1+43*period+1n} 0)
 xcol1 col_src col_nudge column_row tstep={trow1+43*period} level={level1} tend={trow1+324*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + g7_a g6_a g5_a g4_a g3_a g2_a g1_a g0_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a dec_a crossed_a vc_a vdda 0 column
 
 .tran 0.5n {trow1+325*period}

@@ -1,35 +1,48 @@
-* snipslope uncalibrated: reset with trim_hold high, then a coarse trip search in a row at clock 180
+* snipslope uncalibrated: VC held at VBIAS by PRESET, then a coarse trip search
 .include ../cells/column.sp
-.include lib/rig.inc
+.include lib/lines.inc
 .include lib/rows.inc
 
-.param period=10n trst=52n trow=1855n
-.param trip_slope=1m trip_level=30m
+.param period=10n tconv=495n
+.param trip_slope=0.5m trip_level=25m
 .param ramp_r=1k col_r=5k
 
-* row start and trim hold
-vrow0 row_base 0 0
-xrow1 row_src row_base row_pulse trow={trow}
-vhold hold_src 0 {vdd}
+* controls through kit cells
+* PRESET holds VC at VBIAS throughout and no pump line moves, so the trip is
+* the comparator's own offset with the compensation pair balanced.
+vpreset preset_src 0 {vdd}
+vsample sample_src 0 pwl(0 {vdd} {tconv-195n} {vdd} {tconv-194.9n} 0)
+vcmp cmp_src 0 pwl(0 0 {tconv-22n} 0 {tconv-21.9n} {vdd})
+vconv conv_src 0 pwl(0 0 {tconv} 0 {tconv+0.1n} {vdd})
+xbpreset preset_a preset_src vddd 0 sg13g2_buf_2
+xbsample sample_a sample_src vddd 0 sg13g2_buf_2
+xbcmp cmp_en_a cmp_src vddd 0 sg13g2_buf_2
+xbconv conv_a conv_src vddd 0 sg13g2_buf_2
+xbpc pump_coarse_a 0 vddd 0 sg13g2_buf_2
+xbpf pump_fine_a 0 vddd 0 sg13g2_buf_2
+xbpt pump_trim_a 0 vddd 0 sg13g2_buf_2
 
-* trip search: 1 mV a clock past a fixed column
+* trip search: 0.5 mV a clock from 25 mV below a trip at zero offset
 vramp ramp_base 0 0.1
-xramp1 ramp_src ramp_base ramp_row tconv={trow+60*period} slope={trip_slope} tend={trow+324*period}
+xramp1 ramp_src ramp_base ramp_row tconv={tconv} slope={trip_slope} tend={tconv+120*period}
 vcol col_base 0 0.9
-xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend={trow+324*period}
+xcol1 col_src col_base column_row tstep={tconv-165n} level={trip_level} tend={tconv+120*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
-* The row starts soon after READY, which rises at clock 167 as in use, since no refresh is measured here.
-* The record stops at the first low clock after CROSSED rises, or 80 clocks into CONV, which covers trips from
-* -30 mV to +50 mV.
-.tran 0.5n {trow+140*period}
-.csparam tconv={trow+60*period}
+* probes
+.model probe adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+aprobe [clk_a conv_a crossed_a] [clk conv crossed] probe
+
+* The record stops at the first low clock after CROSSED rises, or 110 clocks into CONV, which covers trips from
+* -25 mV to +29.5 mV.
+.tran 0.5n {tconv+110*period}
+.csparam tstart={tconv}
 .control
-save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)
-stop when time > $&tconv when v(crossed_a) > 0.6 when v(clk_a) < 0.3
+save v(crossed_a) v(clk_a)
+stop when time > $&tstart when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run
-eprvcd clk rst_n sample cmp_en conv ready dec crossed > probes.vcd
+eprvcd clk conv crossed > probes.vcd
 .endc
 .end

@@ -1,8 +1,8 @@
 * comparator delay, first-stage time, kickback and supply current
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/comparator.sp
 
 .param vsup=1.2
@@ -56,7 +56,7 @@ vsam sam_in 0 pwl(0 {vsup} 20n {vsup} 20.1n 0)
 xsam sample sam_in vdd vss sg13g2_buf_2
 
 * device under test and its load
-x1 gp gn vc vbias clkc sample dec vdd_cmp vss comparator
+x1 gp gn vc vbias sample clkc sample dec vdd_cmp vss comparator
 xload dec_b dec vdd vss sg13g2_inv_1
 xc_load dec vss cap_cmim w=2.2u l=2.2u
 

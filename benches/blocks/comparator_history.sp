@@ -1,9 +1,9 @@
 * comparator trip after compares every four clocks against one compare after a long idle
 * slow_cold, nominal devices; the gates are driven, so only the comparator's own state can differ between the two patterns
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/comparator.sp
 .param vsup=1.08
 .temp 0
@@ -19,7 +19,7 @@ vclr clr 0 0
 * pattern A: compares at 40 ns spacing from 20 ns to 820 ns; pattern B: one compare at 820 ns
 vclk clk_in 0 pulse(0 {vsup} 20n 50p 50p 5n 40n)
 xclk clkc clk_in vdd vss sg13g2_buf_2
-x1 gp gn vc vbias clkc clr dec vdd_cmp vss comparator
+x1 gp gn vc vbias vdd_cmp clkc clr dec vdd_cmp vss comparator
 xc_load dec vss cap_cmim w=2.2u l=2.2u
 .option method=gear reltol=1e-4
 .control

@@ -1,23 +1,5 @@
-* column rig: supplies, clock, bias, sequencer through d_cosim, kit buffers, probes
+* column rig: sequencer through d_cosim, kit buffers, probes
 * Node names without a suffix are XSPICE digital nodes, which the probes dump; analog nets end in _a.
-
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vddb vddb 0 {vdd}
-
-* clock, 50 ps edges through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
-rclk clk_src clk_in 50
-xclkbuf clk_a clk_in vddd 0 sg13g2_buf_4
-
-* bench bias and its on-chip decoupling
-vvbias vbias_src 0 0.45
-rvbias vbias_src vbias_a 500
-xcvbias vbias_a 0 cap_cmim w=20u l=20u
-
-* shared bias
-xbias vbn_a vbp_a vddb 0 bias
 
 * control inputs through 1 kohm
 * rst_n rises at trst; the deck gives row_start and trim_hold
@@ -66,9 +48,3 @@ cl_pc pump_coarse_a 0 20f
 cl_pf pump_fine_a 0 20f
 cl_pt pump_trim_a 0 20f
 cl_conv conv_a 0 20f
-
-* ramp and column lines
-rramp ramp_src ramp_a {ramp_r}
-cramp ramp_a 0 1p
-rcol col_src col_a {col_r}
-ccol col_a 0 1p

@@ -1,0 +1,30 @@
+* column lines: supplies, clock, bias lines, shared bias, ramp and column
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* clock, 50 ps edges through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
+rclk clk_src clk_in 50
+xclkbuf clk_a clk_in vddd 0 sg13g2_buf_4
+
+* bias lines from the array's drivers
+* Each line is one column's share of a 20 ohm driver across 1000 columns, so
+* 20 kohm, with the column's own decoupling.
+vvbias vbias_src 0 0.45
+rvbias vbias_src vbias_a 20k
+xcvbias vbias_a 0 cap_cmim w=20u l=20u
+vvcas vcas_src 0 0.45
+rvcas vcas_src vcas_a 20k
+xcvcas vcas_a 0 cap_cmim w=20u l=20u
+
+* shared bias
+xbias vbn_a vbp_a vddb 0 bias
+
+* ramp and column lines
+rramp ramp_src ramp_a {ramp_r}
+cramp ramp_a 0 1p
+rcol col_src col_a {col_r}
+ccol col_a 0 1p
