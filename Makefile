@@ -1,15 +1,18 @@
 # snipslope build and checks
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BUILD := build
 IVERILOG ?= iverilog
 CONFIG := signoff/snipslope.toml
+CONFIGS := signoff/snipslope.toml signoff/comparator.toml signoff/pump.toml
 
 RTL := rtl/sequencer.sv
 BENCH_TOP := benches/verilog/column_bench.sv
+LAYOUTS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/pump_switches.gds
 
-.PHONY: all cosim test unit rtl-test signoff demo review clean
+.PHONY: all cosim layout rules test unit rtl-test signoff demo review plots clean
 
-all: cosim
+all: cosim layout
 
 # d_cosim model of the sequencer and the bench counter
 cosim: $(BUILD)/column_bench
@@ -18,6 +21,17 @@ $(BUILD)/column_bench: $(RTL) $(BENCH_TOP)
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $(RTL) $(BENCH_TOP)
 
+# drawn blocks
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(BUILD)/gds
+	$(PYTHON_EXE) $< $@
+
+# own measurement of LU.b and the wide-metal spacing on the drawn blocks
+rules: layout
+	$(PYTHON_EXE) tools/layout_rules.py $(LAYOUTS)
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -25,9 +39,9 @@ rtl-test:
 	bash tests/rtl/run.sh $(BUILD)/rtl
 
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: all unit signoff
+test: all unit rules signoff
 
 # calibrate and convert five levels at typical
 demo: all
@@ -37,6 +51,11 @@ demo: all
 # design-review cases too long for CI, results recorded in doc/design_review.rst
 review: all
 	signoff sim $(CONFIG) returning --corner typical
+
+# layout pictures for the datasheet
+plots: layout
+	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/gds/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/gds/pump_switches.gds doc/pump_switches_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -24,7 +24,7 @@ xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend
 * line settles within a nanosecond, where the column line would take a clock.
 binject ramp_src ramp_row_out v={inject}*(1-v(sample_a)/{vdd})
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 * The record stops at the first low clock after CROSSED rises, or 80 clocks into CONV, which covers trips from

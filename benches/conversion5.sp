@@ -35,7 +35,7 @@ xcol3 col_3 col_2 column_row tstep={trow3+43*period} level={level3} tend={trow3+
 xcol4 col_4 col_3 column_row tstep={trow4+43*period} level={level4} tend={trow4+324*period}
 xcol5 col_src col_4 column_row tstep={trow5+43*period} level={level5} tend={trow5+324*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + g7_a g6_a g5_a g4_a g3_a g2_a g1_a g0_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a dec_a crossed_a vc_a vdda 0 column
 
 .tran 0.5n {trow5+325*period}
@@ -50,6 +50,10 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pu
 .csparam start5={trow5+60*period} end5={trow5+324*period}
 
 .control
+* Truncation control at ngspice's own trtol, not the 1 that the XSPICE devices
+* force: against a reltol 1e-5 run the full-scale row read 253 with it and 251
+* without, and it runs in 60 % of the time.
+set xtrtol=7
 save v(vc_a) v(dec_a) v(crossed_a) i(vdda)
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed q7 q6 q5 q4 q3 q2 q1 q0 > probes.vcd

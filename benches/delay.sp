@@ -22,7 +22,7 @@ vsquare ramp_src ramp_mid pulse({-overdrive} {overdrive} {trow+60*period} 100p 1
 vcol col_base 0 0.9
 xcol1 col_src col_base column_row tstep={trow+43*period} level={level} tend={trow+324*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 * Only the row's last sample and its conversion are written out.

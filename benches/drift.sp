@@ -22,7 +22,7 @@ vcol col_base 0 0.9
 xcol1 col_mid col_base column_row tstep={trow1+43*period} level={trip_level} tend={trow1+324*period}
 xcol2 col_src col_mid column_row tstep={trow2+43*period} level={trip_level} tend={trow2+324*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 * The second search stops at the first low clock after CROSSED rises; both cover trips from -3.0 mV to +10.2 mV.

@@ -1,10 +1,12 @@
-* snipslope powerup: VC at 0, GN at 0 and a one-clock reset, then calibration and a trip search at clock 200
+* snipslope powerup: VC at 0, GN at 0 and a one-clock reset, then calibration and a trip search
 .include ../cells/column.sp
 .include lib/lines.inc
 .include lib/rig.inc
 .include lib/rows.inc
 
-.param period=10n trst=12n trow=2015n
+* A second one-clock reset at trst_again, in the middle of the descent, moves
+* the row 60 clocks later.
+.param period=10n trst=12n trst_again=1 trow={trst_again < 1 ? 2615n : 2015n}
 .param trip_slope=0.2m trip_level=4m
 .param ramp_r=1k col_r=5k
 
@@ -17,7 +19,7 @@ xramp1 ramp_src ramp_base ramp_row tconv={trow+60*period} slope={trip_slope} ten
 vcol col_base 0 0.9
 xcol1 col_src col_base column_row tstep={trow+43*period} level={trip_level} tend={trow+324*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 .ic v(vc_a)=0 v(xcol.gp)=0.45 v(xcol.gn)=0

@@ -6,6 +6,9 @@ xbias vbn vbp vdd 0 bias
 vvcas vcas_src 0 0.45
 rvcas vcas_src vcas 20k
 xcvcas vcas 0 cap_cmim w=20u l=20u
+vvidle vidle_src 0 0.45
+rvidle vidle_src vidle 20k
+xcvidle vidle 0 cap_cmim w=20u l=20u
 
 * VC preset levels, one pump each
 vlow vbias_low 0 0.35
@@ -30,11 +33,11 @@ xbdnt dnt dnt_src vdd 0 sg13g2_buf_2
 
 * three pumps
 xsourceslow vbn vbp sc_low sf_low st_low yc_low yf_low yt_low vdd 0 pump_sources
-xswitcheslow sc_low sf_low st_low yc_low yf_low yt_low vcas upc dnc upf dnf upt dnt preset vc_low vbias_low vdd 0 pump_switches
+xswitcheslow sc_low sf_low st_low yc_low yf_low yt_low vcas vidle upc dnc upf dnf upt dnt preset vc_low vbias_low vdd 0 pump_switches
 xsourcesmid vbn vbp sc_mid sf_mid st_mid yc_mid yf_mid yt_mid vdd 0 pump_sources
-xswitchesmid sc_mid sf_mid st_mid yc_mid yf_mid yt_mid vcas upc dnc upf dnf upt dnt preset vc_mid vbias_mid vdd 0 pump_switches
+xswitchesmid sc_mid sf_mid st_mid yc_mid yf_mid yt_mid vcas vidle upc dnc upf dnf upt dnt preset vc_mid vbias_mid vdd 0 pump_switches
 xsourceshigh vbn vbp sc_high sf_high st_high yc_high yf_high yt_high vdd 0 pump_sources
-xswitcheshigh sc_high sf_high st_high yc_high yf_high yt_high vcas upc dnc upf dnf upt dnt preset vc_high vbias_high vdd 0 pump_switches
+xswitcheshigh sc_high sf_high st_high yc_high yf_high yt_high vcas vidle upc dnc upf dnf upt dnt preset vc_high vbias_high vdd 0 pump_switches
 
 .tran 50p 800n
 

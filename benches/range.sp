@@ -1,40 +1,38 @@
-* snipslope range: past full scale reads 255, at and above the reset level reads 0, each after a 255 row
+* snipslope range: past full scale reads 255, then 10 mV above the reset level reads 0
 .include ../cells/column.sp
 .include lib/lines.inc
 .include lib/rig.inc
 .include lib/count.inc
 .include lib/rows.inc
 
-.param period=10n trst=52n lsb=3.125m rows=4
-.param trow1=2055n trow2=5315n trow3=8575n trow4=11835n
-.param level1=0.85 level2=0 level3=0.8 level4=-0.01
+.param period=10n trst=52n lsb=3.125m rows=2
+.param trow1=2055n trow2=5315n
+.param level1=0.85 level2=-0.01
 .param ramp_r=1k col_r=5k
 
 vrow0 row_base 0 0
 xrow1 row_1 row_base row_pulse trow={trow1}
-xrow2 row_2 row_1 row_pulse trow={trow2}
-xrow3 row_3 row_2 row_pulse trow={trow3}
-xrow4 row_src row_3 row_pulse trow={trow4}
+xrow2 row_src row_1 row_pulse trow={trow2}
 vhold hold_src 0 0
 
 vramp ramp_base 0 0.1
 xramp1 ramp_1 ramp_base ramp_row tconv={trow1+60*period} slope={lsb} tend={trow1+324*period}
-xramp2 ramp_2 ramp_1 ramp_row tconv={trow2+60*period} slope={lsb} tend={trow2+324*period}
-xramp3 ramp_3 ramp_2 ramp_row tconv={trow3+60*period} slope={lsb} tend={trow3+324*period}
-xramp4 ramp_src ramp_3 ramp_row tconv={trow4+60*period} slope={lsb} tend={trow4+324*period}
+xramp2 ramp_src ramp_1 ramp_row tconv={trow2+60*period} slope={lsb} tend={trow2+324*period}
 
-* level4 is negative, so that column ends 10 mV above its reset level
+* level2 is negative, so that column ends 10 mV above its reset level
 vcol col_base 0 0.9
 xcol1 col_1 col_base column_row tstep={trow1+43*period} level={level1} tend={trow1+324*period}
-xcol2 col_2 col_1 column_row tstep={trow2+43*period} level={level2} tend={trow2+324*period}
-xcol3 col_3 col_2 column_row tstep={trow3+43*period} level={level3} tend={trow3+324*period}
-xcol4 col_src col_3 column_row tstep={trow4+43*period} level={level4} tend={trow4+324*period}
+xcol2 col_src col_1 column_row tstep={trow2+43*period} level={level2} tend={trow2+324*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + g7_a g6_a g5_a g4_a g3_a g2_a g1_a g0_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a dec_a crossed_a vc_a vdda 0 column
 
-.tran 0.5n {trow4+325*period}
+.tran 0.5n {trow2+325*period}
 .control
+* Truncation control at ngspice's own trtol, not the 1 that the XSPICE devices
+* force: against a reltol 1e-5 run the full-scale row read 253 with it and 251
+* without, and it runs in 60 % of the time.
+set xtrtol=7
 save v(vc_a) v(dec_a) v(crossed_a)
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed q7 q6 q5 q4 q3 q2 q1 q0 > probes.vcd

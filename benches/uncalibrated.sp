@@ -28,7 +28,7 @@ xramp1 ramp_src ramp_base ramp_row tconv={tconv} slope={trip_slope} tend={tconv+
 vcol col_base 0 0.9
 xcol1 col_src col_base column_row tstep={tconv-165n} level={trip_level} tend={tconv+120*period}
 
-xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
+xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 * probes

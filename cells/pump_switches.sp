@@ -22,36 +22,39 @@ xidleon gate_idle control_bar vcas vss sg13_lv_nmos w=0.3u l=0.13u    $ as xvcon
 xidleoff gate_idle control_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u    $ as xvcoff
 .ends steer_source_gates
 
-.subckt pump_switches sc sf st yc yf yt vcas upc dnc upf dnf upt dnt preset vc vbias vdd vss
+.subckt pump_switches sc sf st yc yf yt vcas vidle upc dnc upf dnf upt dnt preset vc vbias vdd vss
 
 * Each leg's current always flows through one of two equal cascodes, to VC or
-* to a rail, so the mirror node under them holds its potential and no node
-* swings between VC and another level. An up and a down step then carry the
-* same charge at any VC, and the idle current stays off VBIAS.
+* to VIDLE, a line of its own at VBIAS's level, so the mirror node under them
+* holds its potential and no node swings between VC and another level. An up
+* and a down step then carry the same charge at any VC, and the idle current
+* stays off VBIAS. With the idle twins on the rails instead, their other drain
+* voltage moved the mirror node by tens of mV at every swap, and 2 fF more on
+* the trim mirror nodes took the ratio of trim steps to 1.44 at fast_hot.
 
 * coarse leg
 xcoarseupgates upc gcu gcui vcas vdd vss steer_source_gates
 xcoarsedowngates dnc gcd gcdi vcas vdd vss steer_sink_gates
 xcoarseup vc gcu sc vdd sg13_lv_pmos w=2.4u l=0.13u ng=2    $ short, for a small gate whose swing to VCAS kicks that line little
-xcoarseupidle vss gcui sc vdd sg13_lv_pmos w=2.4u l=0.13u ng=2    $ equal to xcoarseup
+xcoarseupidle vidle gcui sc vdd sg13_lv_pmos w=2.4u l=0.13u ng=2    $ equal to xcoarseup
 xcoarsedown vc gcd yc vss sg13_lv_nmos w=4.8u l=0.5u ng=4    $ keeps the mirror drain near 0.2 V, as a halo NMOS mirror gains 20 % over the VC range
-xcoarsedownidle vdd gcdi yc vss sg13_lv_nmos w=4.8u l=0.5u ng=4    $ equal to xcoarsedown
+xcoarsedownidle vidle gcdi yc vss sg13_lv_nmos w=4.8u l=0.5u ng=4    $ equal to xcoarsedown
 
 * fine leg
 xfineupgates upf gfu gfui vcas vdd vss steer_source_gates
 xfinedowngates dnf gfd gfdi vcas vdd vss steer_sink_gates
 xfineup vc gfu sf vdd sg13_lv_pmos w=1.2u l=0.5u    $ 4 trim cascodes
-xfineupidle vss gfui sf vdd sg13_lv_pmos w=1.2u l=0.5u    $ equal to xfineup
+xfineupidle vidle gfui sf vdd sg13_lv_pmos w=1.2u l=0.5u    $ equal to xfineup
 xfinedown vc gfd yf vss sg13_lv_nmos w=0.6u l=0.5u    $ 1/8 of the coarse cascode
-xfinedownidle vdd gfdi yf vss sg13_lv_nmos w=0.6u l=0.5u    $ equal to xfinedown
+xfinedownidle vidle gfdi yf vss sg13_lv_nmos w=0.6u l=0.5u    $ equal to xfinedown
 
 * trim leg
 xtrimupgates upt gtu gtui vcas vdd vss steer_source_gates
 xtrimdowngates dnt gtd gtdi vcas vdd vss steer_sink_gates
 xtrimup vc gtu st vdd sg13_lv_pmos w=0.3u l=0.5u    $ low density for a low VSG
-xtrimupidle vss gtui st vdd sg13_lv_pmos w=0.3u l=0.5u    $ equal to xtrimup
+xtrimupidle vidle gtui st vdd sg13_lv_pmos w=0.3u l=0.5u    $ equal to xtrimup
 xtrimdown vc gtd yt vss sg13_lv_nmos w=0.15u l=0.5u    $ minimum width, little overlap charge on VC
-xtrimdownidle vdd gtdi yt vss sg13_lv_nmos w=0.15u l=0.5u    $ equal to xtrimdown
+xtrimdownidle vidle gtdi yt vss sg13_lv_nmos w=0.15u l=0.5u    $ equal to xtrimdown
 
 * preset
 xpresetp preset_bar preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u    $ inverter, 2:1 for equal edges

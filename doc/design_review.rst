@@ -162,3 +162,68 @@ These cases were found by reading the plan after the first review.
      - Sequencer bench checks READY at 167. The pump block deck prints the
        up/down mismatch of each leg; the mismatch term in the model is
        pending.
+
+Review of the design as built
+-----------------------------
+
+These cases were found by reading the landed netlists, RTL, benches and
+notes after the first column landed. Figures are from schematic runs with
+``signoff sim`` unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4
+     - The compensation pair's reference gate sat on the shared VBIAS line,
+       so 1000 columns kicked it together at every compare. With the bias
+       source at one column's share of a 20 ohm driver (20 kohm) the
+       residual offset of typical sample 1 went from -0.2 to -1.4 mV.
+     - serious
+     - The reference gate holds its own 300 fF capacitor, sampled from
+       VBIAS with the input switches. The pump's idle current goes to the
+       rails, and its cascode gates take their on level from a line of
+       their own (VCAS). Every column bench now runs VBIAS and VCAS at
+       20 kohm. A 2-clock calibration sample then ends on a line still
+       recovering from the switches' turn-on, which a row's 28-clock window
+       does not, so the first refresh compare saw another trip (typical
+       sample 2 settled at 231 clocks, also at reltol 1e-5; 167 with a
+       500 ohm source or 2.4 pF of decoupling). The row and idle windows
+       now open the switches on their last clock, so every refresh sample
+       starts from a turn-on as a calibration sample does.
+     - Every column bench at 20 kohm. Typical samples 1 and 2 with the
+       sequencer change: settled at 167 clocks both, residual 0 and
+       0.2 mV, as with a 500 ohm source.
+   * - R5
+     - Trim up and down steps differed by 1.3 to 1.6 times away from
+       VBIAS, because each pulse left the leg node's charge on VC.
+     - serious
+     - Each leg is steered by two equal cascodes, to VC and to a rail,
+       whose gates swap between VCAS and off, so no node swings between VC
+       and another level.
+     - Row ``pump_step_ratio`` (bench ``pump_steps``, fine and trim up
+       against down with VC at 0.35, 0.45 and 0.55 V, at most 1.2):
+       1.05 at typical, 1.07 at slow_cold, 1.06 at fast_hot. Planted
+       fault ``trim_up_as_fine`` must fail it.
+   * - R6
+     - Under 1000 columns of mirror gates the bias lines take about a
+       millisecond to come up, so a calibration started early runs with
+       the pump currents still off.
+     - serious
+     - The datasheet states a minimum of 1.5 ms from supply to the
+       release of rst_n.
+     - Row ``bias_startup`` (bench ``bias_startup``, fine up and down
+       currents within 1 % of final after a 1 us supply ramp, at most
+       1500 us): 0.83 ms at typical, 1.08 ms at slow_cold, 0.65 ms at
+       fast_hot.
+   * - R7
+     - Rows sent at the 324-clock pitch lost every second start.
+     - serious
+     - A row_start on the last CONV clock starts the next row at once.
+     - Sequencer bench: six rows at 324 clocks give six conversions of
+       264 clocks, and rows at 323 clocks give three, as documented.

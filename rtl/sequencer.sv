@@ -255,7 +255,13 @@ module sequencer #(
       ready <= 1'b0;
     end else begin
       preset <= (state_next == PRESET);
-      sample <= (state_next == PRESET || state_next == ROW_SAMPLE || state_next == IDLE_SAMPLE ||
+      // The switches open for the last two clocks of a row or idle window, as
+      // long as a cycle's compare and pump, so the first refresh sample starts
+      // from the same switch turn-on as every other cycle and the shared VBIAS
+      // line is in the same state at its end.
+      sample <= (state_next == PRESET ||
+                 ((state_next == ROW_SAMPLE || state_next == IDLE_SAMPLE) &&
+                  count_next >= COUNT_WIDTH'(COMPARE_CLOCKS + REFRESH_PUMP_CLOCKS)) ||
                  ((state_next == CALIBRATE || state_next == REFRESH) &&
                   phase_next == SAMPLE_PHASE));
       cmp_en <= ((state_next == CALIBRATE || state_next == REFRESH) &&

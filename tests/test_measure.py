@@ -112,6 +112,12 @@ def test_settle_clocks_takes_the_later_of_ready_and_settling():
     waves["ready"] = [(0, 0), (release + 200 * PERIOD, 1)]
     assert measure.settle_clocks(waves, PERIOD) == 200
 
+    # a second one-clock reset counts from its own release
+    waves["rst_n"] = [(0, 0), (release - 30 * PERIOD, 1), (release - PERIOD, 0), (release, 1)]
+    assert measure.settle_clocks(waves, PERIOD) == 200
+    waves["rst_n"] = [(0, 0), (release, 1), (release + 10 * PERIOD, 0), (release + 11 * PERIOD, 1)]
+    assert measure.settle_clocks(waves, PERIOD) == 189
+
 
 # worst of unequal values, in both orders
 

@@ -222,9 +222,11 @@ def settle_time(steps):
 
 
 def settle_clocks(waves, period):
-    release = first_edge(waves["rst_n"])
-    if release is None:
+    """Clocks from the last release of rst_n to the later of READY and the settled loop."""
+    releases = edges(waves["rst_n"])
+    if not releases:
         raise MeasureError("rst_n never rises")
+    release = releases[-1]
     ready = first_edge(waves["ready"], after=release)
     if ready is None:
         raise MeasureError("READY never rises")

@@ -19,6 +19,9 @@ xcvbias vbias_a 0 cap_cmim w=20u l=20u
 vvcas vcas_src 0 0.45
 rvcas vcas_src vcas_a 20k
 xcvcas vcas_a 0 cap_cmim w=20u l=20u
+vvidle vidle_src 0 0.45
+rvidle vidle_src vidle_a 20k
+xcvidle vidle_a 0 cap_cmim w=20u l=20u
 
 * shared bias
 xbias vbn_a vbp_a vddb 0 bias

@@ -2,8 +2,11 @@
 * Node names without a suffix are XSPICE digital nodes, which the probes dump; analog nets end in _a.
 
 * control inputs through 1 kohm
-* rst_n rises at trst; the deck gives row_start and trim_hold
-vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+* rst_n rises at trst, and once more one clock after trst_again if a deck
+* sets it inside the record; the deck gives row_start and trim_hold
+.param trst_again=1
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {vdd} {trst_again} {vdd} {trst_again+100p} 0
++ {trst_again+period} 0 {trst_again+period+100p} {vdd})
 rrst rst_src rst_n_a 1k
 rrow row_src row_start_a 1k
 rhold hold_src trim_hold_a 1k

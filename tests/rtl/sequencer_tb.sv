@@ -108,7 +108,7 @@ module sequencer_tb;
   task automatic model_refresh(input int first, input bit hold);
     int cursor;
     unpaint_from(first);
-    paint(SAMPLE, first, first + ROW_SAMPLE - 1);
+    paint(SAMPLE, first, first + ROW_SAMPLE - 3);
     cursor = first + ROW_SAMPLE;
     repeat (REFRESH_CYCLES) model_cycle(cursor, TRIM, 1, hold);
   endtask
@@ -204,6 +204,7 @@ module sequencer_tb;
   int preset_fall, sample_fall, ready_rise;
   int sample_rises[$];
   logic [7:0] previous = RESET_VALUE;
+  int sample_open_clocks = 0;
 
   always @(posedge clk) begin
     if (!rst_n) begin
@@ -214,9 +215,11 @@ module sequencer_tb;
       if (previous[PRESET] && !preset && preset_fall < 0) preset_fall = clock_number;
       if (previous[SAMPLE] && !sample && sample_fall < 0) sample_fall = clock_number;
       if (!previous[READY] && ready && ready_rise < 0) ready_rise = clock_number;
-      if (ready && !previous[SAMPLE] && sample && !previous[CMP_EN] && !previous[TRIM])
-        sample_rises.push_back(clock_number);
+      // A rise after three or more open clocks starts a row or an idle refresh;
+      // cycles and the row window's gap leave the switches open for two.
+      if (ready && sample && sample_open_clocks >= 3) sample_rises.push_back(clock_number);
     end
+    sample_open_clocks = sample ? 0 : sample_open_clocks + 1;
     previous = actual;
   end
 
@@ -276,8 +279,8 @@ module sequencer_tb;
     wait_interval(series_firsts[$] + ROW_LENGTH + 5);
   endtask
 
-  // The first refresh cycle samples on for two more clocks, so the pulse at a
-  // row start is 30 clocks long and holds the 28-clock row sample window.
+  // The row window's last two clocks open the switches, so the pulse at a row
+  // start is 26 clocks long and the first refresh cycle samples again after it.
   task automatic check_series(input string name);
     int conv_windows = 0;
     int sample_windows = 0;
@@ -288,12 +291,14 @@ module sequencer_tb;
         conv_windows++;
       foreach (sample_firsts[j])
         if (sample_firsts[j] == series_firsts[i] &&
-            sample_lengths[j] == ROW_SAMPLE + CYCLE_SAMPLE)
+            sample_lengths[j] == ROW_SAMPLE - 2 &&
+            sample_firsts[j + 1] == series_firsts[i] + ROW_SAMPLE &&
+            sample_lengths[j + 1] == CYCLE_SAMPLE)
           sample_windows++;
     end
     expect_equal({name, ": conversion windows of 264 clocks in place"}, conv_windows,
                  series_firsts.size());
-    expect_equal({name, ": sample pulses of 30 clocks at the row starts"}, sample_windows,
+    expect_equal({name, ": sample pulses of 26 and 2 clocks at the row starts"}, sample_windows,
                  series_firsts.size());
     expect_equal({name, ": conversions after two compares"}, compared_conv_rises,
                  series_firsts.size());

@@ -24,11 +24,21 @@ During calibration both gates see the bias. A cycle samples for two clocks,
 compares once and then lets the pump move the compensation gate VC up or down
 by the decision. The descent runs 128, 64, 32, 16, 16, 8, 8, 4, 2 and 1 fine
 steps, one decision each, then 4 fine and 16 trim (quarter-step) dither cycles.
-READY rises 167 clocks after reset release. Each row then samples for 28
-clocks, runs four trim refresh cycles, settles for 16 clocks with the
-comparator enabled on the last two, and converts for 264 clocks. The column
-latches the bench's Gray count when the comparator first flips. A row is 324
-clocks at 100 MHz.
+READY rises 167 clocks after reset release. Each row then samples for 27
+clocks and opens the switches for one, runs four trim refresh cycles, settles
+for 16 clocks with the comparator enabled on the last two, and converts for
+264 clocks. The column latches the bench's Gray count when the comparator
+first flips. A row is 324 clocks at 100 MHz, and a row_start on the last CONV
+clock starts the next row at once, so rows run back to back at that pitch.
+
+## Conditions the array must keep
+
+| Condition | Value |
+| --- | --- |
+| Supply up to release of rst_n | at least 1.5 ms, for the bias lines to charge 1000 columns of mirror gates |
+| VBIAS, VCAS and VIDLE drivers | 0.45 V each, 20 ohm or less for 1000 columns (every column bench uses one column's share, 20 kohm, with 0.6 pF of decoupling in the column) |
+| Ramp driver | 1 ohm or less for 1000 columns (1 kohm and 1 pF a column on the benches) |
+| Ramp and column during a refresh | still, as during the row's sample window |
 
 ## Pins
 
@@ -36,7 +46,9 @@ clocks at 100 MHz.
 | --- | --- | --- |
 | ramp | in | shared ramp, 0.10 V rising 0.8 V in 256 clocks |
 | col | in | pixel column line, reset level 0.90 V, signal down to 0.10 V |
-| vbias | in | 0.45 V bench bias |
+| vbias | in | 0.45 V, sampled onto GP, GN and the compensation reference while SAMPLE is high |
+| vcas | in | 0.45 V, on level of the pump's cascode gates |
+| vidle | in | 0.45 V, takes the pump's idle current |
 | vbn, vbp | in | pump bias lines from the shared bias block |
 | clk | in | 100 MHz clock |
 | sample, preset, cmp_en, pump_coarse, pump_fine, pump_trim, conv | in | sequencer controls |
@@ -70,8 +82,9 @@ without a refresh, so VC does not drift away during long pauses between rows.
 | Block | File | Contents |
 | --- | --- | --- |
 | sampler | `cells/sampler.sp` | CR and CS of 150 fF and CB of 300 fF (cap_cmim), two 0.7 um / 0.3 um NMOS switches to VBIAS |
-| comparator | `cells/comparator.sp` | PMOS-input double-tail latch, PMOS compensation pair (3 um / 0.5 um) sharing the clocked tail, tail reset, gate charge balance, SR latch and output driver |
-| pump | `cells/pump.sp` | trim (IP/4), fine (IP) and coarse (8 IP) legs from VBN and VBP with cascodes on VBIAS, break-before-make steering into VC or VBIAS, preset switch, 1 pF hold capacitor |
+| comparator | `cells/comparator.sp` | PMOS-input double-tail latch (input pair 5 um / 0.3 um), PMOS compensation pair (3 um / 0.5 um) sharing the clocked tail, the compensation reference held on 300 fF, tail reset, gate charge balance, SR latch and output driver |
+| pump_sources | `cells/pump_sources.sp` | the long mirror devices of the trim (IP/4), fine (IP) and coarse (8 IP) legs from VBN and VBP |
+| pump_switches | `cells/pump_switches.sp` | two equal cascodes a leg, to VC and to VIDLE, with gate drivers from VCAS, preset switch, 1 pF hold capacitor |
 | column_logic | `cells/column_logic.sp` | clock gating, DEC clear, pump gating, CROSSED with its arming latch, latch enable |
 | count_latch | `cells/count_latch.sp` | one static D latch, placed eight times |
 | bias | `cells/bias.sp` | rppd reference (about 65 kohm) into an NMOS diode, divided to IP and mirrored to VBN and VBP, shared by the array |
@@ -85,10 +98,12 @@ into the next compare, and the trip after one compare differed from the trip
 in continuous conversion by about 1.5 mV at the column, which calibration
 cannot see.
 
-The pump keeps every switch on VC at VBIAS potential when off and moves the
-VC switch only while the VBIAS switch of the same leg is off, so the switch
-charge lands on VC symmetrically at both edges. Its hold leakage at fast_hot
-is 4.3 pA at VC = VBIAS in the block deck `benches/blocks/pump_leakage.sp`.
+Each pump leg's current flows through one of two equal cascodes, to VC or to
+VIDLE, whose gates swap between VCAS and off. The mirror node under them
+keeps its level in both states and no node swings between VC and another
+level, so an up step and a down step carry the same charge at any VC. The
+row pump_step_ratio holds the larger of up over down and down over up, for
+the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 
 ## Results
 

@@ -57,6 +57,38 @@ outputs fell to about 0.58 V and waited while DIP and DIN rose to the tail.
 The SR latch still ended on the right side. The latch PMOS were widened; it has
 not been checked whether this removed the stall.
 
+**Full scale early at fast_hot: gate current into GP.** In a bright row GP
+sits near 0.09 V for much of CONV, with 1.2 V across the gates of the input
+device (clock high) and its balance copy (clock low), and their tunnelling
+current pulls GP up, while GN stays at VBIAS. The bench fullscale (sampler,
+comparator and column_logic, no XSPICE device, reltol 1e-5) reads the charge
+error of one full-scale row before rounding: 2.55 LSB early at fast_hot with
+the first cut. The column-referred error is that charge over CR, so it falls
+with less gate area on GP or larger coupling capacitors:
+
+| Variant | fullscale at fast_hot |
+| --- | --- |
+| first cut (CR, CS 150 fF, input 10 um / 0.3 um, balance copy as input) | 2.55 LSB |
+| CR, CS 300 fF | 1.49 LSB |
+| CR, CS 300 fF, input and balance copy 5 um | 0.91 LSB |
+| CR, CS 300 fF, input 5 um, balance copy 2.5 um | 0.71 LSB |
+| CR, CS 450 fF, input and balance copy 5 um | 0.65 LSB |
+| CR, CS 450 fF and switches 2.1 um, input 5 um, balance copy 2.5 um | 0.86 LSB |
+| CR, CS 150 fF, input 5 um, balance copy 2.5 um (kept) | 1.22 LSB |
+
+The larger capacitors broke calibration, though. With CR and CS at 300 or
+450 fF, typical samples settled at 231 to 235 clocks and 30 mV of injected
+offset left 2.0 to 2.6 mV at slow_cold (bench reach), while the smaller input
+pair with 150 fF capacitors settled at 167 clocks on every run and left at
+most 1 mV. The same 2 fF of kick on GP costs more of the column line's
+recovery when CS is larger, and the first compare after a sample sees a
+different share of it than the compares of a trip search. The kept variant
+halves the input pair and quarters the balance copy: the fully inverted copy
+holds about the input device's channel charge at half its area, and kc
+doubled (0.35 against 0.18 at VBIAS, typical, `comparator_offset.sp`), which
+gives the reach. The full-scale row stays 1.22 LSB early at fast_hot, so the
+row fullscale_error is open.
+
 ## Charge pump and bias
 
 **NMOS mirror followed VC.** The long halo NMOS gained 18 % to 20 % of current
@@ -81,11 +113,63 @@ trim NMOS cascode keep the sign right, with a thin margin (0.008 mV down at
 
 **Hold leakage 13 pA at fast_hot.** PMOS drain leakage of a 1 um preset PMOS
 and 0.3 um switches. Narrower PMOS devices brought it to 4.3 pA at VC = 0.45 V
-(`pump_leakage.sp`), against the 20 pA budget.
+(`pump_leakage.sp`, a block deck of the first pump, removed with it), against the 20 pA budget.
 
 **Step spread 0.62x to 1.57x.** The reference current is now divided through a
 device of another length than the reference diode (2 um against 1 um), which
 narrowed the fine step to 0.68x to 1.42x of typical.
+
+**Up and down steps unequal away from VBIAS.** With break-before-make drain
+switches, every pulse moved the leg node between VBIAS and VC and left that
+node's charge on VC whatever the direction, so trim up and down steps were
+0.132 and 0.083 mV at VC = 0.39 V at slow_cold, and one stray refresh
+decision took three compares to undo. The legs are now steered by two equal
+cascodes each, one to VC and one to a rail, whose gates swap between VCAS and
+off (`cells/pump_switches.sp`). The mirror node holds its level in both states
+and no node swings between VC and another level. Up against down, fine and
+trim, VC preset at 0.35, 0.45 and 0.55 V (`signoff sim` of bench pump_steps,
+schematic, reltol 1e-3): at most 1.05 at typical, 1.07 at slow_cold and 1.06
+at fast_hot. The idle current now goes to the rails, off VBIAS.
+
+**Coarse up leg dead at slow_cold.** The first cut of the switched cascodes
+used the old 9.6 um / 0.5 um coarse PMOS cascode. Its gate, pulled from VDD
+down to VCAS at every coarse up pulse, put about 27 fC on the VCAS line
+(20 kohm, 0.6 pF a column), which rose enough to starve the leg: the coarse up
+step was 0.027 mV against a 3.6 mV coarse down step (pump_steps at
+slow_cold). The coarse PMOS cascodes are now 2.4 um / 0.13 um, and the step is
+3.5 mV up against 3.6 mV down.
+
+**Bias lines need a millisecond under an array's load.** With the mirror
+gates of 999 more columns on VBP and VBN (about 1.2 nF a line) and a 1 us
+supply ramp, the fine down current of a column reached 99 % of its final
+value after 1.08 ms at slow_cold, 0.83 ms at typical and 0.65 ms at fast_hot
+(bench bias_startup, schematic). Only the mirror devices of the bias block
+charge the lines. The datasheet states a minimum of 1.5 ms from the supply
+to the release of rst_n, and the row bias_startup holds the bench to it.
+
+**Mirror node moved at every swap.** With the idle cascodes draining into the
+rails, the VC cascode and its idle twin had very different drain voltages,
+so the mirror node under them moved by tens of mV whenever the current
+changed path, and charging that node came out of the step. On the drawn
+block the ratio of trim steps was 1.30 at fast_hot on the first layout and
+1.14 once the trim mirror nodes were cut to about 0.5 fF; 2 fF more on each
+took the schematic to 1.44. The idle cascodes now drain into VIDLE, a line
+of its own at VBIAS's level, which gives 1.03, 1.05 and 1.06 at the three
+corners on the schematic and 1.19 with the 2 fF added.
+
+**Refresh decisions off the dither's trip with the array's VBIAS.** With
+VBIAS at one column's share of the array driver (20 kohm, 0.6 pF), typical
+sample 2 settled at 231 clocks: the dither ended 0, 1 and the first two
+refresh decisions were 1 again. A reference run at reltol 1e-5 read the same,
+so it is not numerical. With a 500 ohm source, or 2.4 pF of decoupling on
+the 20 kohm line, both samples settled at 167 clocks. The sampling switches
+draw their channel charge from the line at turn-on, and a 2-clock calibration
+sample ends while the line is still recovering, where the first refresh
+sample, the tail of the row's 28-clock window, ended on a settled line. The
+compensation reference therefore held a different level for that compare.
+The sequencer now opens the switches on the last clock of a row or idle
+window, so the first refresh sample starts from a turn-on like every other
+cycle. Both samples then settled at 167 clocks on the earlier comparator.
 
 ## Logic and benches
 
@@ -172,6 +256,28 @@ internal nodes before the edge match the dither compares. The cause is still
 open. Two ways out to try next: a first refresh cycle whose pump does not
 fire, or calibration cycles that sample as long as the row does.
 
+**Solver settings against a reference.** Every column log says "Reducing
+trtol to 1 for xspice 'A' devices". Two calibration decks (typical samples 1
+and 2) and a conversion deck with one full-scale row at fast_hot were run at
+four settings, all with gear integration, on the column as it stood after
+the pump change (schematic, `signoff sim`, CPU time of one run on a loaded
+machine):
+
+| Setting | Sample 1 settle, residual | Sample 2 settle, residual | CPU | Full-scale code | CPU |
+| --- | --- | --- | --- | --- | --- |
+| reltol 1e-5, trtol 1 (reference) | 167, 0 mV | 231, -0.2 mV | 368 s | 253 | 1466 s |
+| reltol 1e-3, trtol 1 | 167, 0 mV | 231, -0.2 mV | 117 s | 251 | 413 s |
+| reltol 1e-3, `set xtrtol=7` | 231, 0.4 mV | 239, -1.0 mV | 68 s | 253 | 249 s |
+| reltol 1e-4, `set xtrtol=7` | 231, -0.2 mV | 167, -0.2 mV | 133 s | 253 | 500 s |
+
+So reltol 1e-3 with trtol 1 agrees with the reference on calibration to the
+clock and the search step, and is 2 LSB off on the full-scale row, while
+xtrtol 7 at reltol 1e-3 reads the reference's full-scale code at 60 % of the
+time and moves the calibration by up to 0.8 mV. The calibration benches keep
+reltol 1e-3 with trtol 1, and the conversion benches (conversion5,
+conversion3, range, stale, returning) set `xtrtol=7` in their control
+sections. The full-scale bench runs at reltol 1e-5 with no XSPICE device.
+
 **Full scale read 251 at fast_hot.** In the CI run, conversion3 at fast_hot
 read 251 for the full-scale level (exactly 0.10 V), 4 LSB early, while
 typical and slow_cold read 255. In a full-scale row GP starts CONV near
@@ -197,4 +303,12 @@ error shrinks as the solver tightens (4, 3, then 2 LSB early), which points
 at charge lost numerically on the floating GP node over the conversion as at
 least part of the cause; a tighter run still, or a charge-conserving check of
 GP, is the next step. The cause is still open.
+
+The cause was then found in two parts. The swigate copy of the models had
+never taken effect, because the kit's .spiceinit sourcepath sent the copy's
+nested includes back to the kit. With gate current really off, a deck of the
+input network at reltol 1e-5 moved only 0.1 to 0.2 LSB, against 2.5 LSB with
+it on, so gate tunnelling into GP is the physical part (see the comparator
+section). The rest, about 1.5 LSB, was the solver at trtol 1 (see the solver
+settings above).
 
