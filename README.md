@@ -59,16 +59,20 @@ Icarus and from the stock OpenROAD flow. The missed rows stand in
 | Folder | Contents |
 | --- | --- |
 | `cells/` | one hand-written ngspice subcircuit a block; `column.sp` only wires them |
+| `layout/` | the KLayout scripts that draw the comparator and the pump switch block from the kit's PCells |
 | `rtl/` | the SystemVerilog sequencer |
 | `benches/` | the column benches (plain ngspice decks), their shared rig in `benches/lib/`, the bench-side Verilog top with the Gray count, and block-level development decks in `benches/blocks/` |
-| `tools/measure.py` | figures from a bench's probe dump, with its tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tools/measure.py` | figures from a bench's probe dump |
+| `tools/layout_rules.py` | the own measurement of LU.b and the wide-metal spacing on the drawn blocks |
+| `tools/layout_png.py` | the layout pictures in `doc/` |
+| `tests/` | tests of the tools, the sequencer's Icarus benches, small layouts in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (the column, and one for each drawn block), the locked limits and the open items |
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
-Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
-sign-off command. `signoff run` ends with one verdict line, and only
+Python 3 with pytest, a Python with KLayout's module named by `PYTHON_EXE`,
+the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`.
 
@@ -80,8 +84,9 @@ offset) is:
 
     make demo
 
-The tests, as CI runs them (build from source, the measurement tests, the
-sequencer's Icarus benches and `signoff run` on every configuration in
-`signoff/`):
+The tests, as CI runs them (build the sequencer model and both layouts from
+source, the tool tests, the own layout rules on both layouts, and `signoff
+run` on every configuration in `signoff/`, which holds the sequencer's Icarus
+benches and flow as well):
 
     make test

@@ -167,9 +167,58 @@ draw their channel charge from the line at turn-on, and a 2-clock calibration
 sample ends while the line is still recovering, where the first refresh
 sample, the tail of the row's 28-clock window, ended on a settled line. The
 compensation reference therefore held a different level for that compare.
-The sequencer now opens the switches on the last clock of a row or idle
-window, so the first refresh sample starts from a turn-on like every other
-cycle. Both samples then settled at 167 clocks on the earlier comparator.
+The sequencer now opens the switches for the last two clocks of a row or
+idle window, as long as a cycle's compare and pump, so the first refresh
+sample starts from a turn-on like every other cycle. A first try opened them
+for one clock only: both samples then settled at 167 clocks on the earlier
+comparator, but with the smaller input pair (kc twice as large, so the
+reference's level counts twice as much) 2 of the first 10 typical samples
+still settled at 231, each with the first two refresh decisions going the
+dither's last way. With two clocks all 20 typical samples settled at 167
+clocks, on the extracted comparator and pump switches.
+
+## Layout
+
+**Comparator trip moved by the wiring.** The first drawing of the comparator
+moved the trip beyond 50 mV at the column, because DIP carried 6 fF more
+coupling to the tail than DIN, and 0.17 fF on DIP alone moves the trip by
+2.6 mV. The core is now a left half and its mirror image, every pair of nets
+crosses the axis once, and the matched pairs use the pattern d-abba|baab-d.
+The extracted trip now lies within 0.7 mV of the schematic's
+(`signoff run signoff/comparator.toml`, bench comparator_delay).
+
+**Delay margin at slow_cold.** The extracted comparator's clock-to-output
+delay at 2 mV is 1.88 ns at slow_cold against 1.19 ns on the schematic, so
+the wiring takes most of the margin to 2 ns. Each group's coupling costs
+0.2 to 0.4 ns (the second-stage nets most); wider spacing and other row
+orders made it worse.
+
+**Mirror nodes in the pump drawing.** The first pump drawing read 1.30 at
+fast_hot for the ratio of steps, because the trim mirror nodes carried
+1.3 fF; short Metal1 bars under both twins cut them to 0.5 fF. See the
+VIDLE note above for the change that made the steps insensitive to them.
+
+**Column on the extracted comparator.** With the comparator and the pump
+switches extracted in the column benches, calibration settled at 167 clocks
+in all 20 typical samples, but the residual offset at slow_cold read -1.2 to
+-2.6 mV over 20 samples (+0.2 and +0.4 mV for two samples on the schematic),
+-0.2 to -0.8 mV at typical and +0.4 to +1.0 mV at fast_hot, where sample 14
+stopped with a time step too small. The column's delay at slow_cold rose to
+2.35 ns (fall; 1.77 ns rise). So the trip of one compare after a sample and
+the trip of compares on every clock differ by about 2 mV at slow_cold on the
+drawn comparator. The extraction couples the reference gate to the decision
+latch (0.83 fF to rst, 0.39 fF to q), but a run with those couplings removed
+read the same offsets, so they are not the cause. DIP couples 0.40 fF to GP
+and DIN 0.48 fF to GN, and GP's share returns through the column line's RC;
+that asymmetry is the next suspect. Until it is found, the column
+configuration simulates the comparator's schematic.
+
+**Kit DRC passes a gap between two wide lines.** A planted slip that drew
+the pump's Metal3 supply spines 0.42 um wide at a 0.65 um pitch (0.23 um
+apart, against 0.24 um beside a wide line) passed the kit's DRC deck, whose
+wide-space check is shielded, so the wide line's own edge hides the gap. The
+own rule script (`tools/layout_rules.py`, `make rules`) reports it, and the
+fault pump_spines_too_close is aimed at that script.
 
 ## Logic and benches
 
