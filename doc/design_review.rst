@@ -52,11 +52,13 @@ First review
      - serious
      - The bench count holds at 255 from clock 255 until CONV falls.
      - conversion3 has its top level at exactly 0.10 V (must read 255).
-       Bench ``range`` (typical, the other corners come with the corners):
-       past full scale reads 255, at and above the reset level reads 0.
-       Schematic runs at typical (CI run of 40f9f27): conversion3 read
-       255, 127 and 3, and range read 255, 0, 255 and 0. At fast_hot
-       conversion3 read 251 for full scale; row codes_corners is pending.
+       Bench ``range`` at every corner: a row past full scale reads 255,
+       then a row 10 mV above the reset level reads 0. In the CI run of
+       0443889 (schematic) conversion3 read 255, 128 and 3 at typical,
+       255, 128 and 4 at slow_cold and 255, 128 and 3 at fast_hot. The
+       full-scale row's error before rounding (bench ``fullscale``,
+       reltol 1e-5) is 0.18, 0.03 and 1.23 LSB, so row fullscale_error is
+       pending at fast_hot.
    * - D4
      - A one-clock reset left VC at 0.34 V and GN behind GP, so READY rose
        with 10 mV of offset, or the first descent step went the wrong way.
@@ -64,10 +66,12 @@ First review
      - PRESET and SAMPLE are held through reset and for 16 clocks after
        rst_n rises.
      - Sequencer bench checks the widths after a one-clock reset. Bench
-       ``powerup`` (typical): .ic VC = 0, GP = 0.45 V, GN = 0 and a
-       one-clock reset. Schematic run at typical: settled at 167 clocks,
-       residual offset 0.2 mV. The slow_cold case and the reset in
-       mid-descent are pending.
+       ``powerup`` (typical and slow_cold): .ic VC = 0, GP = 0.45 V,
+       GN = 0 and a one-clock reset; bench ``powerup_mid`` (slow_cold):
+       the same with a second one-clock reset in the middle of the
+       descent. CI run of 0443889 (schematic): 167 clocks and 0.4 mV at
+       typical and at slow_cold, and 167 clocks from the second release
+       and 0.2 mV for the reset in mid-descent.
    * - D5
      - settle_clocks could not exceed about 123, so a loop still walking
        passed.
@@ -76,17 +80,22 @@ First review
        which no three decisions in a row go the same way, and the first row
        starts at clock 200.
      - ``tools/measure.py`` and its tests. The planted fault that halves
-       the coarse leg is pending. In the CI run of 40f9f27 (schematic),
-       all 20 fast_hot samples settled at 167 clocks, and 3 typical and 5
-       slow_cold samples printed 231 to 239: the first row-refresh compare
-       decides against the dither's trip and the next three compares walk
-       VC back. Cause still open; the row is pending, see
-       ``doc/design_notes.md``.
+       the coarse leg is not built; the circuit fault in place copies the
+       fine leg into the trim up mirror and fails row pump_step_ratio.
+       In the CI run of 0443889 (schematic) all 20 typical samples settled
+       at 167 clocks, and 4 slow_cold and 1 fast_hot samples printed 231
+       or 239, with the first refresh decisions leaning the dither's last
+       way. The row is pending, see ``doc/design_notes.md``.
    * - D6
      - Calibration reach at slow_cold was about 3 sigma.
      - serious
-     - rppd bias resistor, a 128 step ahead of the descent, kc near 0.25.
-     - Reach case with 28 mV injected at slow_cold and fast_hot: pending.
+     - rppd bias resistor, a 128 step ahead of the descent, kc near 0.25
+       (0.35 at VBIAS once the input pair was halved).
+     - Bench ``reach`` (rows reach_offset and reach_settle): 30 mV of
+       column offset injected either way at slow_cold and fast_hot (4.5
+       sigma of the 6.65 mV measured before calibration). CI run of
+       0443889 (schematic): residual -0.4 and 1.2 mV at slow_cold, 0 and
+       1.0 mV at fast_hot, 167 clocks in all four.
    * - D7
      - At fast_hot the fine step was close to the decision noise.
      - serious
@@ -159,9 +168,9 @@ These cases were found by reading the plan after the first review.
      - serious
      - The 16 and 8 descent steps are repeated once each (24 more fine
        steps of reach, 9 more clocks, READY at 167 clocks).
-     - Sequencer bench checks READY at 167. The pump block deck prints the
-       up/down mismatch of each leg; the mismatch term in the model is
-       pending.
+     - Sequencer bench checks READY at 167. Bench ``pump_steps`` prints
+       the up and down steps of each leg; the mismatch term in the model
+       is pending.
 
 Review of the design as built
 -----------------------------
@@ -194,11 +203,14 @@ notes after the first column landed. Figures are from schematic runs with
        does not, so the first refresh compare saw another trip (typical
        sample 2 settled at 231 clocks, also at reltol 1e-5; 167 with a
        500 ohm source or 2.4 pF of decoupling). The row and idle windows
-       now open the switches on their last clock, so every refresh sample
-       starts from a turn-on as a calibration sample does.
-     - Every column bench at 20 kohm. Typical samples 1 and 2 with the
-       sequencer change: settled at 167 clocks both, residual 0 and
-       0.2 mV, as with a 500 ohm source.
+       now open the switches for their last two clocks, so every refresh
+       sample starts from a turn-on as a calibration sample does.
+     - Every column bench at 20 kohm. The switches now open for two clocks
+       before the first refresh sample (one clock fixed typical samples 1
+       and 2 but left 2 of 10 at 231). CI run of 0443889 (schematic): all
+       20 typical samples settle at 167 clocks and every residual offset
+       is within 0.6 mV; 4 slow_cold and 1 fast_hot samples still settle
+       late (row calibration_settle pending).
    * - R5
      - Trim up and down steps differed by 1.3 to 1.6 times away from
        VBIAS, because each pulse left the leg node's charge on VC.
@@ -208,7 +220,9 @@ notes after the first column landed. Figures are from schematic runs with
        and another level.
      - Row ``pump_step_ratio`` (bench ``pump_steps``, fine and trim up
        against down with VC at 0.35, 0.45 and 0.55 V, at most 1.2):
-       1.05 at typical, 1.07 at slow_cold, 1.06 at fast_hot. Planted
+       1.03 at typical, 1.05 at slow_cold, 1.06 at fast_hot (CI run of
+       0443889, schematic), and 1.04, 1.06 and 1.07 with the drawn
+       switch block extracted (``signoff run signoff/pump.toml``). Planted
        fault ``trim_up_as_fine`` must fail it.
    * - R6
      - Under 1000 columns of mirror gates the bias lines take about a
@@ -220,7 +234,7 @@ notes after the first column landed. Figures are from schematic runs with
      - Row ``bias_startup`` (bench ``bias_startup``, fine up and down
        currents within 1 % of final after a 1 us supply ramp, at most
        1500 us): 0.83 ms at typical, 1.08 ms at slow_cold, 0.65 ms at
-       fast_hot.
+       fast_hot (CI run of 0443889, schematic).
    * - R7
      - Rows sent at the 324-clock pitch lost every second start.
      - serious

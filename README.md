@@ -24,35 +24,58 @@ The design is described in `doc/datasheet.md`, the review of its plan in
 
 ## Results
 
-The table below is signoff's `spec/table.md` from the CI run (`bash .ci/run`
-on a clean clone, empty HOME) of commit bdf3b2e on 2026-12-25, 77 minutes on 8
-cores, whose verdict was SIGNOFF OPEN (not signed off). Every analog figure is
-from schematic netlists: no block is drawn yet, so none is from an extracted
-layout, and the model rows wait for the model. The sequencer rows come from
-Icarus and from the stock OpenROAD flow. The missed rows stand in
-`signoff/pending` with their best figures.
+The table below is signoff's `spec/table.md` for the column configuration
+from the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit
+0443889 on 2026-12-25, 38 minutes on 8 cores. Every analog figure is from
+schematic netlists with estimated wire loads: the comparator and the pump
+switch block are drawn, and their own configurations pass on the extracted
+layouts (below), but the column benches still simulate their schematics (see
+`extracted_core` in `signoff/pending`). The model rows wait for the model.
+Residual offset and settling read "not measured" because one of their 60
+runs (slow_cold sample 10) stopped with a time step too small; the other 59
+read at most 0.6 mV, and 5 of them settled late. That run and the stale
+case, which stopped the same way, made the verdict SIGNOFF FAIL; both stand
+in `signoff/pending` now with every other missed row, so the verdict of the
+commits after it is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual offset after calibration, magnitude, column-referred | at most 1.5 | 0.6 | mV | fast_hot sample 10 | 0 | 0.6 | met on the schematic |
-| Calibration settled, clocks after reset | at most 200 | 239 | clocks | typical sample 2 | 167 | 239 | missed on the schematic |
-| Offset before calibration, sigma of 20 samples, reported only | no limit | 6.6481 | mV | typical, sigma of 20 samples | 6.6481 | 6.6481 | measured on the schematic (stretch) |
-| Offset drift over a 20 us row | at most 0.5 | 0 | mV | fast_hot | 0 | 0 | met on the schematic |
-| Clock-to-output delay at 2 mV overdrive, 100 MHz clock | at most 2 | 1.3159 | ns | slow_cold | 0.5259 | 1.3159 | met on the schematic |
-| Code error at five input levels | at most 1 | 1 | LSB | typical | 1 | 1 | met on the schematic |
-| Code error at three input levels, near each end and mid-span | at most 1 | 4 | LSB | fast_hot | 0.2 | 4 | missed on the schematic |
-| Column power while converting | at most 60 | 35.92 | uW | typical | 35.92 | 35.92 | met on the schematic |
+| Code error at five input levels | at most 1 | 0.6 | LSB | typical | 0.6 | 0.6 | met on the schematic |
+| Column power while converting | at most 60 | 26.25 | uW | typical | 26.25 | 26.25 | met on the schematic |
+| Code error at three input levels, near each end and mid-span | at most 1 | 0.8 | LSB | slow_cold | 0.2 | 0.8 | met on the schematic |
+| Offset drift over a 20 us row | at most 0.5 | 0.3 | mV | fast_hot | 0.3 | 0.3 | met on the schematic |
+| Clock-to-output delay at 2 mV overdrive, 100 MHz clock | at most 2 | 1.3222 | ns | slow_cold | 0.50903 | 1.3222 | met on the schematic |
 | Model against transistors, residual offset after calibration | at most 0.5 |  | mV |  |  |  | not measured |
 | Column fixed-pattern offset sigma over 1000 columns, from the model | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
+| Residual offset after calibration, magnitude, column-referred | at most 1.5 |  | mV |  |  |  | not measured |
+| Calibration settled, clocks after reset | at most 200 |  | clocks |  |  |  | not measured |
+| Offset before calibration, sigma of 20 samples, reported only | no limit | 7.7661 | mV | typical, sigma of 20 samples | 7.7661 | 7.7661 | measured on the schematic (stretch) |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 | checks | typical | 0 | 0 | met |
 | Sequencer outputs unknown after reset, Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
 | Sequencer routed by the stock OpenROAD flow, violations | at most 0 | 0 | violations | typical | 0 | 0 | met |
-| Sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 1.997 | ns | typical | 1.997 | 1.997 | met |
-| Sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.184 | ns | typical | 0.184 | 0.184 | met |
-| Mid-span code after a stale crossed decision (D1) | at most 1 | 1 | LSB | typical | 1 | 1 | met on the schematic |
-| Codes past full scale and at or above the reset level, after 255 rows (D3, R1) | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Residual offset after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 1.5 | 0.2 | mV | typical | 0.2 | 0.2 | met on the schematic |
+| Sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 2.001 | ns | typical | 2.001 | 2.001 | met |
+| Sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.181 | ns | typical | 0.181 | 0.181 | met |
+| Crossing error of a full-scale row before rounding, magnitude, reltol 1e-5 | at most 1 | 1.2285 | LSB | fast_hot | 0.025007 | 1.2285 | missed on the schematic |
+| Pump currents within 1 % of final after a 1 us supply ramp, 1000 columns of mirror gates (R6) | at most 1500 | 1080 | us | slow_cold | 648.82 | 1080 | met on the schematic |
+| Pump fine and trim steps, up against down, VC from VBIAS - 0.1 V to VBIAS + 0.1 V (R5) | at most 1.2 | 1.0625 | ratio | fast_hot | 1.0345 | 1.0625 | met on the schematic |
+| Residual offset with 30 mV of column offset injected either way (D6) | at most 1.5 | 1.2 | mV | slow_cold inject=0.03 | 0 | 1.2 | met on the schematic |
+| Calibration settled with 30 mV of column offset injected either way (D6) | at most 200 | 167 | clocks | slow_cold inject=-0.03 | 167 | 167 | met on the schematic |
+| Mid-span code after a stale crossed decision (D1) | at most 1 |  | LSB |  |  |  | not measured |
+| Codes past full scale, then above the reset level after that 255 row (D3, R1) | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
+| Residual offset after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 1.5 | 0.4 | mV | typical | 0.4 | 0.4 | met on the schematic |
 | Calibration settled after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 200 | 167 | clocks | typical | 167 | 167 | met on the schematic |
+| Residual offset after a one-clock reset in the middle of the descent (D4) | at most 1.5 | 0.2 | mV | slow_cold trst_again=6.12e-07 | 0.2 | 0.2 | met on the schematic |
+| Calibration settled after a one-clock reset in the middle of the descent (D4) | at most 200 | 167 | clocks | slow_cold trst_again=6.12e-07 | 167 | 167 | met on the schematic |
+
+The drawn blocks, from the same run, on their extracted layouts:
+
+| Configuration | DRC | LVS | Row | typical | slow_cold | fast_hot | Limit |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| comparator (618 um2) | 0 errors | match | clock-to-output at 2 mV | 0.98 ns | 1.88 ns | 0.66 ns | 2 ns |
+| pump (pump_switches, 777 um2) | 0 errors | match | pump step ratio | 1.04 | 1.06 | 1.07 | 1.2 |
+
+The pump's row is met but not signed off, because its long mirror devices
+(pump_sources) and the bias block stay schematic.
 
 ## Layout of the repository
 

@@ -24,8 +24,8 @@ During calibration both gates see the bias. A cycle samples for two clocks,
 compares once and then lets the pump move the compensation gate VC up or down
 by the decision. The descent runs 128, 64, 32, 16, 16, 8, 8, 4, 2 and 1 fine
 steps, one decision each, then 4 fine and 16 trim (quarter-step) dither cycles.
-READY rises 167 clocks after reset release. Each row then samples for 27
-clocks and opens the switches for one, runs four trim refresh cycles, settles
+READY rises 167 clocks after reset release. Each row then samples for 26
+clocks and opens the switches for two, runs four trim refresh cycles, settles
 for 16 clocks with the comparator enabled on the last two, and converts for
 264 clocks. The column latches the bench's Gray count when the comparator
 first flips. A row is 324 clocks at 100 MHz, and a row_start on the last CONV
@@ -74,7 +74,7 @@ clock starts the next row at once, so rows run back to back at that pitch.
 
 Every output changes on the falling clock edge, so the comparator, which
 decides on the rising edge, sees stable controls. After READY, an idle
-refresh (28 sample clocks and four trim cycles) runs whenever 2000 clocks pass
+refresh (a 28-clock window and four trim cycles, as in a row) runs whenever 2000 clocks pass
 without a refresh, so VC does not drift away during long pauses between rows.
 
 ## Blocks
@@ -107,71 +107,76 @@ the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 
 ## Results
 
-Figures from schematic netlists at the kit's corners (typical: tt, 1.20 V,
-27 C; slow_cold: ss, 1.08 V, 0 C, wcs passives; fast_hot: ff, 1.32 V, 85 C,
-bcs passives), from the CI runs of commits 40f9f27 and bdf3b2e, which gave
-the same figures (`signoff run`, gear integration, `reltol=1e-3`). No figure is from an extracted layout or from the
-model yet. The whole row table is in the README.
+Figures from the CI run of commit 0443889 (`signoff run`, gear integration,
+`reltol=1e-3`) at the kit's corners (typical: tt, 1.20 V, 27 C; slow_cold:
+ss, 1.08 V, 0 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives).
+Column figures are from schematic netlists with estimated wire loads, and
+every bias line runs at one column's share of its array driver. The block
+rows at the end are from the extracted layouts. No figure is from the model
+yet. The whole row table is in the README.
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- |
-| Residual offset after calibration, worst of 20 samples (0.2 mV search step) | 0.4 mV | 0.2 mV | 0.6 mV | 1.5 mV |
-| Calibration settled, worst of 20 samples | 239 clocks (17 of 20 at 167) | 239 clocks (15 of 20 at 167) | 167 clocks | 200 clocks, missed |
-| Offset before calibration, sigma of 20 samples | 6.65 mV | | | reported only |
-| Offset drift over a 20 us row | | | 0 mV (0.05 mV search step) | 0.5 mV |
-| Clock-to-output delay at 2 mV overdrive | 0.75 ns | 1.32 ns | 0.53 ns | 2 ns |
-| First-stage time, beside the delay | 0.35 ns | 0.62 ns | 0.24 ns | |
-| Codes at five levels (6, 64, 127, 191, 249 read) | 1 LSB | | | 1 LSB |
-| Codes at three levels, full scale, mid-span, near dark | 1 LSB (255, 127, 3) | 0.2 LSB (255, 128, 3) | 4 LSB (251, 127, 3) | 1 LSB, missed at fast_hot |
-| Column power while converting | 35.9 uW | | | 60 uW |
+| Residual offset after calibration, worst of 20 samples (0.2 mV search step) | 0.6 mV | 0.4 mV (19 samples) | 0.6 mV | 1.5 mV |
+| Calibration settled, worst of 20 samples | 167 clocks | 231 clocks (4 of 19 late) | 239 clocks (1 of 20 late) | 200 clocks, missed |
+| Offset before calibration, sigma of 20 samples | 7.77 mV | | | reported only |
+| Offset drift over a 20 us row | | | 0.3 mV (0.05 mV search step) | 0.5 mV |
+| Clock-to-output delay at 2 mV overdrive | 0.73 ns | 1.32 ns | 0.51 ns | 2 ns |
+| First-stage time, beside the delay | 0.34 ns | 0.63 ns | 0.24 ns | |
+| Codes at five levels (6, 64, 128, 192, 249 read) | 0.6 LSB | | | 1 LSB |
+| Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.8 LSB (255, 128, 4) | 0.2 LSB (255, 128, 3) | 1 LSB |
+| Full-scale row, crossing error before rounding (reltol 1e-5) | 0.18 LSB | 0.03 LSB | 1.23 LSB | 1 LSB, missed |
+| Column power while converting | 26.3 uW | | | 60 uW |
+| Pump steps, up against down, VC 0.35 to 0.55 V | 1.03 | 1.05 | 1.06 | 1.2 |
+| Bias start-up, pump currents within 1 % | 0.83 ms | 1.08 ms | 0.65 ms | 1.5 ms |
+| Comparator delay at 2 mV, block alone, extracted | 0.98 ns | 1.88 ns | 0.66 ns | 2 ns |
+| Pump steps, extracted switch block | 1.04 | 1.06 | 1.07 | 1.2 |
 
-The design-review cases at typical (schematic, same run): a stale crossed
-decision before CONV read 127 for mid-span (D1); past full scale, at the reset
-level, exactly full scale and 10 mV above the reset level read 255, 0, 255 and
-0 (D3, R1); a one-clock reset from VC = 0 and GN = 0 settled at 167 clocks
-with 0.2 mV of residual offset (D4). The returning-input case (D2), run outside
-CI by `make review` with trapezoidal integration before the change to gear,
-read 255, 2, 255 and 2 in alternating rows and left 0.25 mV of offset.
+The design-review cases from the same run (schematic): 30 mV of column
+offset injected either way calibrated out to -0.4 and 1.2 mV at slow_cold and
+0 and 1.0 mV at fast_hot, each in 167 clocks (D6); a one-clock reset from
+VC = 0 and GN = 0 left 0.4 mV at typical and slow_cold, and a second
+one-clock reset in the middle of the descent 0.2 mV, all in 167 clocks
+(D4); a row past full scale read 255 and the next row, 10 mV above the reset
+level, read 0 at every corner (D3, R1). The stale-decision case (D1) stopped
+with a time step too small in this run and is listed in `signoff/pending`.
 
 ## Simulation
 
-Every figure here is from schematic netlists (no block is drawn yet), with the
-kit's junction areas and the estimated wire loads in `cells/column.sp`. The
-benches run the sequencer in Icarus through d_cosim and drive every control
-and count bit through kit buffer cells, with 50 ps clock edges through 50 ohm,
-a ramp line of 1 kohm and 1 pF and a column line of 5 kohm and 1 pF. The
-simulator runs with `reltol=1e-3` and gear integration. Trapezoidal
-integration damped by `xmu=0.4` ran about a fifth faster, but 3 of the 60
-calibration runs of a CI run stopped with a time step too small (typical
-samples 13 and 17, slow_cold sample 12); gear integration ran both typical
-ones through, with residual offsets within one 0.2 mV search step of runs at
-`reltol=1e-4`.
+The benches run the sequencer in Icarus through d_cosim and drive every
+control and count bit through kit buffer cells, with 50 ps clock edges
+through 50 ohm, a ramp line of 1 kohm and 1 pF, a column line of 5 kohm and
+1 pF, and VBIAS, VCAS and VIDLE each through 20 kohm with 0.6 pF of column
+decoupling. The simulator runs with `reltol=1e-3` and gear integration.
+The XSPICE devices force ngspice's truncation tolerance to 1. The
+conversion benches set it back to 7 (`set xtrtol=7`), which read a
+reference run's full-scale code (reltol 1e-5) in 60 % of the time, while the
+calibration benches keep 1, which matched the reference's settle and
+residual offset on two samples (`doc/design_notes.md`). The full-scale
+bench has no XSPICE device and runs at reltol 1e-5.
 
 ## Bench CPU time
 
-Wall time of each run in the CI run of commit 40f9f27, on 8 cores with 8
-runs at a time, so each is close to the run's CPU time under that load
-(the same benches run with five others beside them took about 10 % less). signoff starts the runs in
-the order of the rows.
+Wall time of each run in the CI run of commit 0443889, on 8 cores with up to
+8 runs at a time, so each is close to the run's CPU time under that load. The
+whole CI run took 38 minutes (264 CPU minutes).
 
 | Bench | Runs | Time of one run | What it simulates |
 | --- | --- | --- | --- |
-| calibration | 60 | 197 s median, 220 s worst | reset, calibration, a row at clock 200, trip search stopped after the crossing |
-| uncalibrated | 20 | 194 s median, 211 s worst | reset with trim_hold, a coarse trip search |
-| drift | 1 | 1363 s | two rows 20 us apart, trip searches |
-| delay | 3 | 346 s median, 372 s worst | one row, 132 clocks of CONV |
-| conversion5 | 1 | 2781 s | calibration and five rows with the count latches |
-| conversion3 | 3 | 1820 s median, 1869 s worst | calibration and three rows |
-| stale | 1 | 769 s | one row with the nudged column |
-| range | 1 | 2330 s | four rows |
-| powerup | 1 | 244 s | reset from VC = 0, calibration, trip search |
-| sequencer | 1 | under 1 min | Icarus benches |
-| flow | 1 | 3 min | stock OpenROAD flow |
-| returning (outside CI) | 1 | 2005 s of CPU | five rows through 30 ns RC |
-
-The whole CI run took 79 minutes (77 minutes for bdf3b2e), over the
-30-minute aim of the design review and inside the 120-minute limit. The critical path is the 80
-calibration and uncalibrated runs (about 33 minutes on 8 cores) followed by
-conversion5, which signoff starts after them and which runs 46 minutes on one
-core. Cutting conversion5's record (the rows must run their whole CONV) or
-running it earlier is the next step toward the aim.
+| calibration | 60 | 119 s median, 126 s worst | reset, calibration, a row at clock 200, trip search stopped after the crossing |
+| uncalibrated | 20 | 54 s median, 72 s worst | VC held by PRESET, a coarse trip search, controls through kit cells |
+| drift | 1 | 765 s | two rows 20 us apart, trip searches |
+| delay | 3 | 187 s median, 192 s worst | one row, 132 clocks of CONV |
+| conversion5 | 1 | 931 s | calibration and five rows with the count latches |
+| conversion3 | 3 | 587 s median, 607 s worst | calibration and three rows |
+| fullscale | 3 | 283 s median, 292 s worst | one full-scale row of the input network at reltol 1e-5 |
+| reach | 4 | 113 s median, 120 s worst | calibration with 30 mV injected, trip search |
+| powerup, powerup_mid | 3 | 124 to 140 s | reset from VC = 0, calibration, trip search |
+| range | 3 | 454 s median, 467 s worst | calibration and two rows |
+| stale | 1 | 182 s until it stopped | one row with the nudged column |
+| pump_steps | 3 | 28 s | three pumps, one pulse of each leg each way |
+| bias_startup | 3 | 1 s | the bias block with 1000 columns of mirror gates |
+| comparator_delay (drawn comparator) | 3 | 44 s | the extracted comparator alone |
+| pump_steps (drawn pump) | 3 | 38 s | the extracted switch block |
+| trim_up_as_fine (planted fault) | 3 | 30 s | pump_steps on the patched copy |
+| sequencer, flow | 1 each | under 1 min, 3 min | Icarus benches, stock OpenROAD flow |

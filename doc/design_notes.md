@@ -327,6 +327,16 @@ reltol 1e-3 with trtol 1, and the conversion benches (conversion5,
 conversion3, range, stale, returning) set `xtrtol=7` in their control
 sections. The full-scale bench runs at reltol 1e-5 with no XSPICE device.
 
+**Time step too small in the CI run of 0443889.** Calibration slow_cold
+sample 10 stopped at 1.18 us and the stale deck at 3.83 us, both with
+"Timestep too small" and no node named, on schematic netlists with gear
+integration (the stale deck with xtrtol 7). Rerun by hand from the CI's own
+run folders, both stopped at the same instant again, also with maxord 2. The
+calibration deck ran through with `set xtrtol=2` (0.2 mV, 167 clocks), with
+abstol 1e-11 or gmin 1e-11 (0.4 mV, 167 clocks) and with chgtol 1e-15. None
+of these has been run against the reltol 1e-5 reference yet, so CI keeps its
+settings and both rows stand in signoff/pending.
+
 **Full scale read 251 at fast_hot.** In the CI run, conversion3 at fast_hot
 read 251 for the full-scale level (exactly 0.10 V), 4 LSB early, while
 typical and slow_cold read 255. In a full-scale row GP starts CONV near
