@@ -32,7 +32,9 @@ First review
        sample and its compare, mid-span must read 128 plus or minus 1.
        Schematic run at typical: DEC held the stale "crossed" (1.2 V)
        before the settle compares and the row read 127 (CI run of
-       40f9f27, gear integration; 128 with trapezoidal integration).
+       40f9f27, gear integration; 128 with trapezoidal integration). In
+       the CI run of 0443889 the deck stopped with a time step too small
+       at 3.83 us, and the row stands in ``signoff/pending``.
    * - D2
      - Refresh ran while the ramp and column were still returning, moving
        VC 1.2 mV per bright row, with a 13 ns switch time constant.

@@ -35,8 +35,9 @@ Residual offset and settling read "not measured" because one of their 60
 runs (slow_cold sample 10) stopped with a time step too small; the other 59
 read at most 0.6 mV, and 5 of them settled late. That run and the stale
 case, which stopped the same way, made the verdict SIGNOFF FAIL; both stand
-in `signoff/pending` now with every other missed row, so the verdict of the
-commits after it is SIGNOFF OPEN.
+in `signoff/pending` now with every other missed row. The CI run of 3f8e459,
+which added them there, read the same table and ended SIGNOFF OPEN for the
+column and the pump and SIGNOFF PASS for the comparator, in 41 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

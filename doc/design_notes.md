@@ -333,7 +333,8 @@ sample 10 stopped at 1.18 us and the stale deck at 3.83 us, both with
 integration (the stale deck with xtrtol 7). Rerun by hand from the CI's own
 run folders, both stopped at the same instant again, also with maxord 2. The
 calibration deck ran through with `set xtrtol=2` (0.2 mV, 167 clocks), with
-abstol 1e-11 or gmin 1e-11 (0.4 mV, 167 clocks) and with chgtol 1e-15. None
+abstol 1e-11 or gmin 1e-11 (0.4 mV, 167 clocks) and with chgtol 1e-15, and
+the stale deck with `set xtrtol=3` or abstol 1e-11 (both read 128). None
 of these has been run against the reltol 1e-5 reference yet, so CI keeps its
 settings and both rows stand in signoff/pending.
 
