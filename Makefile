@@ -10,7 +10,7 @@ RTL := rtl/sequencer.sv
 BENCH_TOP := benches/verilog/column_bench.sv
 LAYOUTS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/pump_switches.gds
 
-.PHONY: all cosim layout rules test unit rtl-test signoff demo review plots clean
+.PHONY: all cosim layout rules test unit rtl-test signoff demo review plots crossings clean
 
 all: cosim layout
 
@@ -52,10 +52,18 @@ demo: all
 review: all
 	signoff sim $(CONFIG) returning --corner typical
 
-# layout pictures for the datasheet
+# block benches at corners that cross the signed-off ones, results in doc/corner_crossings.md
+crossings: all
+	status=0; \
+	signoff sim signoff/crossings.toml comparator_delay pump_steps -j 2 --out $(BUILD)/signoff/crossings.drawn || status=1; \
+	signoff sim signoff/crossings.toml bias_startup fullscale calibration delay -j 2 --out $(BUILD)/signoff/crossings.column || status=1; \
+	exit $$status
+
+# layout pictures and plots of the last signoff run for the datasheet
 plots: layout
 	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/gds/comparator.gds doc/comparator_layout.png
 	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/gds/pump_switches.gds doc/pump_switches_layout.png
+	python3 tools/datasheet_plots.py $(BUILD)/signoff/snipslope/spec doc
 
 clean:
 	rm -rf $(BUILD)

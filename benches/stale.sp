@@ -29,10 +29,10 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp
 .tran 0.5n {trow1+325*period}
 .csparam held={trow1+57*period}
 .control
-* Truncation control at ngspice's own trtol, not the 1 that the XSPICE devices
-* force: against a reltol 1e-5 run the full-scale row read 253 with it and 251
-* without, and it runs in 60 % of the time.
-set xtrtol=7
+* Truncation control at trtol 3, not the 1 that the XSPICE devices force: it
+* reads the reltol 1e-5 run's code at a fifth of its time, where trtol 7 stopped
+* with a time step too small.
+set xtrtol=3
 save v(vc_a) v(dec_a) v(crossed_a)
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed q7 q6 q5 q4 q3 q2 q1 q0 > probes.vcd

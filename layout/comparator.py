@@ -16,10 +16,10 @@ if pya.Library.library_by_name("SG13_dev") is None:
 # device sizes: type, drain, gate, source, total width um, length um, fingers
 DEVICES = {
     # clock buffers
-    "xm_ck1n": ("nmos", "clkb", "clkc", "vss", 1.0, 0.13, 1),
+    "xm_ck1n": ("nmos", "clkb", "clkc", "vss", 2.0, 0.13, 1),
     "xm_ck1p": ("pmos", "clkb", "clkc", "vdd", 1.5, 0.13, 1),
     "xm_ck2n": ("nmos", "clkd", "clkb", "vss", 0.5, 0.13, 1),
-    "xm_ck2p": ("pmos", "clkd", "clkb", "vdd", 1.0, 0.13, 1),
+    "xm_ck2p": ("pmos", "clkd", "clkb", "vdd", 2.0, 0.13, 1),
 
     # first stage
     "xm_tail1": ("pmos", "tail", "clkb", "vdd", 5.0, 0.13, 3),
@@ -48,21 +48,23 @@ DEVICES = {
     "xm_lnr": ("nmos", "rstb", "setb", "rsts", 2.0, 0.2, 1),
     "xm_lps": ("pmos", "setb", "rstb", "vdd", 2.0, 0.13, 1),
     "xm_lpr": ("pmos", "rstb", "setb", "vdd", 2.0, 0.13, 1),
+    "xm_pres": ("pmos", "sets", "clkd", "vdd", 0.3, 0.13, 1),
+    "xm_prer": ("pmos", "rsts", "clkd", "vdd", 0.3, 0.13, 1),
     "xm_sws": ("pmos", "setb", "din", "vdd", 1.0, 0.2, 1),
     "xm_swr": ("pmos", "rstb", "dip", "vdd", 1.0, 0.2, 1),
 
     # second-stage buffers
     "xm_bsn": ("nmos", "set", "setb", "vss", 0.5, 0.13, 1),
-    "xm_bsp": ("pmos", "set", "setb", "vdd", 1.0, 0.13, 1),
+    "xm_bsp": ("pmos", "set", "setb", "vdd", 2.0, 0.13, 2),
     "xm_brn": ("nmos", "rst", "rstb", "vss", 0.5, 0.13, 1),
-    "xm_brp": ("pmos", "rst", "rstb", "vdd", 1.0, 0.13, 1),
+    "xm_brp": ("pmos", "rst", "rstb", "vdd", 2.0, 0.13, 2),
 
     # decision latch
-    "xm_qbn1": ("nmos", "qb", "set", "vss", 0.6, 0.13, 1),
+    "xm_qbn1": ("nmos", "qb", "set", "vss", 1.2, 0.13, 2),
     "xm_qbn2": ("nmos", "qb", "q", "vss", 0.3, 0.13, 1),
-    "xm_qbp1": ("pmos", "qbx", "set", "vdd", 1.0, 0.13, 1),
-    "xm_qbp2": ("pmos", "qb", "q", "qbx", 1.0, 0.13, 1),
-    "xm_qn1": ("nmos", "q", "rst", "vss", 0.6, 0.13, 1),
+    "xm_qbp1": ("pmos", "qbx", "set", "vdd", 2.0, 0.13, 2),
+    "xm_qbp2": ("pmos", "qb", "q", "qbx", 2.0, 0.13, 2),
+    "xm_qn1": ("nmos", "q", "rst", "vss", 1.2, 0.13, 2),
     "xm_qn2": ("nmos", "q", "clr", "vss", 0.3, 0.13, 1),
     "xm_qn3": ("nmos", "q", "qb", "vss", 0.3, 0.13, 1),
     "xm_qp1": ("pmos", "qx", "rst", "vdd", 1.2, 0.13, 1),
@@ -90,8 +92,8 @@ SPLIT = {"xm_inp": 4, "xm_inn": 4, "xm_cmpp": 4, "xm_cmpn": 4, "xm_ins": 4, "xm_
 
 # Mirror pairs: the first of each sits left of the axis, the second is its mirror image.
 PAIRS = [("xm_inp", "xm_inn"), ("xm_cmpp", "xm_cmpn"), ("xm_ins", "xm_inr"), ("xm_lns", "xm_lnr"),
-         ("xm_lps", "xm_lpr"), ("xm_sws", "xm_swr"), ("xm_bsp", "xm_brp"), ("xm_bsn", "xm_brn"),
-         ("xm_rstp", "xm_rstn"), ("xm_balp", "xm_baln")]
+         ("xm_lps", "xm_lpr"), ("xm_pres", "xm_prer"), ("xm_sws", "xm_swr"), ("xm_bsp", "xm_brp"),
+         ("xm_bsn", "xm_brn"), ("xm_rstp", "xm_rstn"), ("xm_balp", "xm_baln")]
 
 PORTS = ["gp", "gn", "vc", "vbias", "sample", "clkc", "clr", "dec", "vdd", "vss"]
 RAIL = {"nmos": "vss", "pmos": "vdd"}
@@ -114,7 +116,7 @@ ROWS = [
     ("clock_n", "nmos", "core", ["tap", ("half", "xm_ck1n"), ("half", "xm_ck3n"), ("half", "xm_ck2n"),
                                  "xm_bsn", ("half", "xm_rstt"), "xm_rstp", ("half", "xm_tail2")]),
     ("clock_p", "pmos", "core", [("half", "xm_ck1p"), ("half", "xm_ck3p"), ("half", "xm_ck2p"),
-                                 "xm_bsp", "xm_lps", "xm_sws", ("half", "xm_tail1")]),
+                                 "xm_pres", "xm_bsp", "xm_lps", "xm_sws", ("half", "xm_tail1")]),
     ("compensation", "pmos", "core", [("dummy", "xm_cmpp"), "tap", ("xm_cmpp", "xm_cmpn")]),
     ("input", "pmos", "core", ["xm_balp", ("xm_inp", "xm_inn")]),
 ]

@@ -47,6 +47,7 @@ module sequencer #(
   localparam int COUNT_WIDTH = $clog2(CONV_CLOCKS + 1);
   localparam int CYCLE_WIDTH = $clog2(CALIBRATION_CYCLES + 1);
   localparam int TIMER_WIDTH = $clog2(IDLE_REFRESH_CLOCKS + 1);
+  localparam int REFRESH_CYCLE_CLOCKS = CYCLE_SAMPLE_CLOCKS + COMPARE_CLOCKS + REFRESH_PUMP_CLOCKS;
 
   typedef enum logic [2:0] {
     PRESET,
@@ -255,13 +256,15 @@ module sequencer #(
       ready <= 1'b0;
     end else begin
       preset <= (state_next == PRESET);
-      // The switches open for the last two clocks of a row or idle window, as
-      // long as a cycle's compare and pump, so the first refresh sample starts
-      // from the same switch turn-on as every other cycle and the shared VBIAS
-      // line is in the same state at its end.
+      // A row or idle window pulses the switches in the rhythm of a refresh
+      // cycle, ending with the switches open for a compare and a pump. Every
+      // switch edge kicks the shared VBIAS line, which recovers over about a
+      // clock, so a window held closed would leave the line quieter at the first
+      // refresh samples than in the dither that set VC.
       sample <= (state_next == PRESET ||
                  ((state_next == ROW_SAMPLE || state_next == IDLE_SAMPLE) &&
-                  count_next >= COUNT_WIDTH'(COMPARE_CLOCKS + REFRESH_PUMP_CLOCKS)) ||
+                  (count_next % COUNT_WIDTH'(REFRESH_CYCLE_CLOCKS)) >=
+                  COUNT_WIDTH'(COMPARE_CLOCKS + REFRESH_PUMP_CLOCKS)) ||
                  ((state_next == CALIBRATE || state_next == REFRESH) &&
                   phase_next == SAMPLE_PHASE));
       cmp_en <= ((state_next == CALIBRATE || state_next == REFRESH) &&

@@ -276,3 +276,80 @@ def test_delay_ignores_clocks_without_compare():
             waves["dec_a"][index] = 1.2
     figures = measure.delays(waves, PERIOD, 1.2, 2e-3)
     assert figures["trip_mv"] == pytest.approx(0.3, abs=0.06)
+
+
+# pause
+
+def pause_waves(first_compare, second_compare, idle_starts=(80,), idle_compares=True, pulsed=False):
+    """Two trip-search rows with idle refreshes between them, on falling clock edges.
+
+    The first row converts from clock 10 to 70, and the second starts at clock 191 and converts from clock 252.
+    Each window, idle or the row's, samples for 26 clocks, held or pulsed two clocks in four, and then runs four
+    refresh cycles."""
+
+    def at(clock):
+        return clock * PERIOD + PERIOD / 2
+
+    sample, cmp_en = [(0, 0)], [(0, 0)]
+    for start in [*idle_starts, 192]:
+        if pulsed:
+            for begin in range(start, start + 26, 4):
+                sample += [(at(begin), 1), (at(begin + 2), 0)]
+        else:
+            sample += [(at(start), 1), (at(start + 26), 0)]
+        for cycle in range(4):
+            begin = start + 28 + 4 * cycle
+            sample += [(at(begin), 1), (at(begin + 2), 0)]
+            if idle_compares or start == 192:
+                cmp_en += [(at(begin + 2), 1), (at(begin + 3), 0)]
+    first, second = at(10), at(252)
+    cmp_en += [(first, 1), (at(70), 0), (second, 1)]
+    return {
+        "clk": clock(330),
+        "row_start": [(0, 0), (at(191) - 11.9e-9, 1), (at(191) - 1.9e-9, 0)],
+        "sample": sample,
+        "cmp_en": cmp_en,
+        "conv": [(0, 0), (first + 0.2e-9, 1), (at(70), 0), (second + 0.2e-9, 1)],
+        "crossed": [(0, 0), (first + (first_compare - 0.5) * PERIOD + 1.5e-9, 1), (at(70) + 1e-9, 0),
+                    (second + (second_compare - 0.5) * PERIOD + 1.5e-9, 1)],
+    }
+
+
+def write_pause(folder, waves):
+    write_vcd(folder / "probes.vcd", waves)
+    (folder / "run.sp").write_text(".param period=10n trst=52n trow1=2055n\n.param trip_slope=0.05m trip_level=0.6m\n")
+
+
+def test_pause_known_answer(tmp_path):
+    # trips after 20 and after 4 steps of 0.05 mV, less 0.6 mV, give +0.4 mV and then -0.4 mV
+    write_pause(tmp_path, pause_waves(21, 5))
+    figures, reasons = measure.bench_figures("pause", tmp_path)
+    assert reasons == []
+    assert figures["offset_first_mv"] == pytest.approx(0.4)
+    assert figures["offset_after_pause_mv"] == pytest.approx(0.4)
+    assert figures["pause_drift_mv"] == pytest.approx(0.8)
+    assert figures["idle_refreshes"] == 1
+
+
+@pytest.mark.parametrize("pulsed", [False, True])
+def test_pause_counts_each_idle_refresh(pulsed):
+    assert measure.idle_refreshes(pause_waves(21, 21, pulsed=pulsed), PERIOD) == 1
+    assert measure.idle_refreshes(pause_waves(21, 21, idle_starts=(80, 140), pulsed=pulsed), PERIOD) == 2
+
+
+@pytest.mark.parametrize("idle_starts, idle_compares", [((), True), ((80,), False)])
+def test_pause_without_idle_refresh_fails(tmp_path, capsys, idle_starts, idle_compares):
+    waves = pause_waves(21, 25, idle_starts, idle_compares)
+    assert measure.idle_refreshes(waves, PERIOD) == 0
+    with pytest.raises(measure.MeasureError):
+        measure._pause(waves, {"period": PERIOD, "trip_slope": 0.05e-3, "trip_level": 0.6e-3})
+    write_pause(tmp_path, waves)
+    assert measure.main(["pause", str(tmp_path)]) == 0
+    assert "offset_after_pause_mv" not in capsys.readouterr().out
+
+
+def test_pause_needs_two_rows():
+    waves = pause_waves(21, 25)
+    waves["conv"] = waves["conv"][:3]
+    with pytest.raises(measure.MeasureError):
+        measure.idle_refreshes(waves, PERIOD)

@@ -258,6 +258,39 @@ def trip_offset(waves, period, slope, level, row=-1):
     return slope * (count - 1) - level
 
 
+# idle refresh
+
+# SAMPLE stays low for at most a compare and a pump within a refresh, and for about IDLE_REFRESH_CLOCKS between two.
+REFRESH_GAP_CLOCKS = 10
+
+
+def idle_refreshes(waves, period):
+    """Idle refreshes between the end of the first row's CONV and the row start of the last row.
+
+    SAMPLE pulses with gaps of at most REFRESH_GAP_CLOCKS form one burst, and a burst followed by at least one compare
+    before the next burst or the row start is an idle refresh."""
+    starts = edges(waves["conv"])
+    if len(starts) < 2:
+        raise MeasureError("fewer than two rows")
+    pause = first_edge(waves["conv"], rising=False, after=starts[0], before=starts[-1])
+    if pause is None:
+        raise MeasureError("the first row's CONV never falls")
+    requests = edges(waves["row_start"], after=pause, before=starts[-1])
+    if not requests:
+        raise MeasureError("no row start between the two rows")
+    end = requests[-1]
+    bursts, last_fall = [], None
+    for rise in edges(waves["sample"], after=pause, before=end):
+        if last_fall is None or rise - last_fall > REFRESH_GAP_CLOCKS * period:
+            bursts.append(rise)
+        last_fall = first_edge(waves["sample"], rising=False, after=rise) or end
+    count = 0
+    for burst, limit in zip(bursts, bursts[1:] + [end]):
+        if any(level_at(waves["cmp_en"], edge) == 1 for edge in edges(waves["clk"], after=burst, before=limit)):
+            count += 1
+    return count
+
+
 # conversion
 
 def gray_to_binary(bits):
@@ -310,6 +343,19 @@ def _drift(waves, params):
     return {"offset_first_mv": first * 1e3, "offset_last_mv": last * 1e3, "offset_drift_mv": abs(last - first) * 1e3}
 
 
+def _pause(waves, params):
+    refreshes = idle_refreshes(waves, need(params, "period"))
+    if not refreshes:
+        raise MeasureError("no idle refresh ran between the two rows")
+    first, after = _trip(waves, params, row=0), _trip(waves, params, row=-1)
+    return {
+        "offset_first_mv": first * 1e3,
+        "offset_after_pause_mv": abs(after) * 1e3,
+        "pause_drift_mv": abs(after - first) * 1e3,
+        "idle_refreshes": refreshes,
+    }
+
+
 def _codes(waves, params):
     count = int(need(params, "rows"))
     found = codes(waves)[:count]
@@ -328,6 +374,7 @@ BENCHES = {
     "powerup": [lambda waves, params: {"settle_clocks": settle_clocks(waves, need(params, "period"))}, _calibration],
     "uncalibrated": [lambda waves, params: {"uncal_offset_mv": _trip(waves, params) * 1e3}],
     "drift": [_drift],
+    "pause": [_pause],
     "conversion5": [_codes],
     "conversion3": [_codes],
     "stale": [_codes],

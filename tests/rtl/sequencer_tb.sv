@@ -108,7 +108,7 @@ module sequencer_tb;
   task automatic model_refresh(input int first, input bit hold);
     int cursor;
     unpaint_from(first);
-    paint(SAMPLE, first, first + ROW_SAMPLE - 3);
+    for (int n = 0; n < ROW_SAMPLE; n += 4) paint(SAMPLE, first + n, first + n + 1);
     cursor = first + ROW_SAMPLE;
     repeat (REFRESH_CYCLES) model_cycle(cursor, TRIM, 1, hold);
   endtask
@@ -279,26 +279,29 @@ module sequencer_tb;
     wait_interval(series_firsts[$] + ROW_LENGTH + 5);
   endtask
 
-  // The row window's last two clocks open the switches, so the pulse at a row
-  // start is 26 clocks long and the first refresh cycle samples again after it.
+  // The row window pulses the switches in the refresh cycles' rhythm, so a row
+  // start brings pulses of two clocks every four clocks up to the settle clocks.
   task automatic check_series(input string name);
     int conv_windows = 0;
     int sample_windows = 0;
+    int pulses;
     expect_equal({name, ": conversions"}, conv_firsts.size(), series_firsts.size());
     foreach (series_firsts[i]) begin
       if (i < conv_firsts.size() && conv_firsts[i] == series_firsts[i] + CONV_DELAY &&
           conv_lengths[i] == CONV)
         conv_windows++;
+      pulses = 0;
       foreach (sample_firsts[j])
-        if (sample_firsts[j] == series_firsts[i] &&
-            sample_lengths[j] == ROW_SAMPLE - 2 &&
-            sample_firsts[j + 1] == series_firsts[i] + ROW_SAMPLE &&
-            sample_lengths[j + 1] == CYCLE_SAMPLE)
-          sample_windows++;
+        if (sample_firsts[j] >= series_firsts[i] &&
+            sample_firsts[j] < series_firsts[i] + ROW_SAMPLE + 4 * REFRESH_CYCLES &&
+            (sample_firsts[j] - series_firsts[i]) % 4 == 0 &&
+            sample_lengths[j] == CYCLE_SAMPLE)
+          pulses++;
+      if (pulses == ROW_SAMPLE / 4 + REFRESH_CYCLES) sample_windows++;
     end
     expect_equal({name, ": conversion windows of 264 clocks in place"}, conv_windows,
                  series_firsts.size());
-    expect_equal({name, ": sample pulses of 26 and 2 clocks at the row starts"}, sample_windows,
+    expect_equal({name, ": eleven sample pulses of 2 clocks from each row start"}, sample_windows,
                  series_firsts.size());
     expect_equal({name, ": conversions after two compares"}, compared_conv_rises,
                  series_firsts.size());

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Bench model: block runs at signoff's corner, the column model, and one transistor calibration to compare."""
+
+import importlib.util
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import column_model  # noqa: E402
+
+BLOCK_DECKS = ("sampler_ratio", "comparator_trip", "comparator_noise", "pump_steps")
+TIMEOUT = 900
+OFFSETS_FILE = "column_offsets.csv"
+
+# VC of the transistor calibration on the deck's 0.5 ns print step, about 250 kB. linearize fills its
+# grid out to the analysis' stop time, past where the stop condition ended the run, so the record is
+# cut at the run's last point, and setscale pairs the cut vector with the cut time vector.
+VC_RECORD = """
+let stop_time = time[length(time) - 1]
+set stop_time = "$&stop_time"
+linearize v(vc_a)
+let points = floor($stop_time / (time[1] - time[0]) + 1e-6)
+set points = "$&points"
+let vc_trace = v(vc_a)[0,$points]
+let time_trace = time[0,$points]
+setscale time_trace
+wrdata vc_trace.txt vc_trace
+"""
+
+LOG_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|"
+                       r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
+                       r"Message: .*(failed to|cannot open|mismatched)|measure .* failed!|no such variable|no such vector",
+                       re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run through signoff")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise BenchError("SPICE_USERINIT_DIR not set, so ngspice would load no device models")
+    return [Path(os.environ[name]).resolve() for name in names]
+
+
+# decks
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch sections and a fixed seed, as signoff writes for a sample."""
+    text, count = re.subn(r"^(\.lib\s+\S+corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+\w+?)(_mismatch)?$", r"\1_mismatch",
+                          header, flags=re.M)
+    text, seeds = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+    if count < 4 or seeds != 1:
+        raise BenchError("the header has no model sections or seed option to turn into a mismatch sample")
+    return text
+
+
+def write_deck(template, target, header, netlist, replacements=()):
+    """A template with the corner's models and cells included after its title line."""
+    lines = Path(template).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{template}: no title line")
+    body = "\n".join(lines[1:])
+    for old, new in replacements:
+        if old not in body:
+            raise BenchError(f"{template}: no {old!r} to replace")
+        body = body.replace(old, new)
+    Path(target).write_text(f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n")
+
+
+def calibration_deck(target, header, netlist):
+    """benches/calibration.sp with the corner's models and cells and the sequencer's cosimulation binary."""
+    folder = Path(target).parent
+    cosim = ROOT / "build" / "column_bench"
+    if not cosim.is_file():
+        raise BenchError(f"{cosim} is missing (make cosim)")
+    link = folder / "cosim"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(cosim)
+    rig = (ROOT / "benches" / "lib" / "rig.inc").read_text()
+    if "$ROOT/build/column_bench" not in rig:
+        raise BenchError("benches/lib/rig.inc: no '$ROOT/build/column_bench'")
+    (folder / "rig.inc").write_text(rig.replace("$ROOT/build/column_bench", "./cosim"))
+    text = (ROOT / "benches" / "calibration.sp").read_text()
+    swaps = [(".include ../cells/column.sp", f".include \"{ROOT / 'cells' / 'column.sp'}\""),
+             (".include lib/rig.inc", ".include rig.inc")]
+    for name in ("lines", "rows"):
+        swaps.append((f".include lib/{name}.inc", f".include \"{ROOT / 'benches' / 'lib' / (name + '.inc')}\""))
+    for old, new in swaps:
+        if old not in text:
+            raise BenchError(f"benches/calibration.sp: no {old!r}")
+        text = text.replace(old, new)
+    if text.count("\n.endc") != 1:
+        raise BenchError("benches/calibration.sp: no single .endc to put the VC record before")
+    text = text.replace("\n.endc", VC_RECORD + ".endc")
+    title, _, body = text.partition("\n")
+    Path(target).write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
+
+
+def run_ngspice(deck, log):
+    """ngspice -b on one deck in its folder; any error in its log fails the bench."""
+    with open(log, "w") as output:
+        try:
+            result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{deck}: no result within {TIMEOUT} s") from None
+    text = Path(log).read_text(errors="replace")
+    found = LOG_ERROR.search(text)
+    if result.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit status {result.returncode}"
+        raise BenchError(f"{deck}: {reason} (see {log})")
+
+
+def write_offsets(parameters, path):
+    """The model array's column-referred trip before calibration, with VC at its reset value, and after it."""
+    offsets = column_model.column_offsets(parameters, column_model.ARRAY_COLUMNS)
+    before = [column_model.trip_gate(parameters, parameters.vc_reset, offset, parameters.history) / parameters.divider
+              for offset in offsets]
+    after = column_model.array(parameters)
+    lines = ["column,before_mv,after_mv"]
+    lines += [f"{index},{first * 1e3:.6g},{last * 1e3:.6g}" for index, (first, last) in enumerate(zip(before, after), 1)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# transistor calibration
+
+def measure_calibration(folder):
+    spec = importlib.util.spec_from_file_location("measure", ROOT / "tools" / "measure.py")
+    measure = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(measure)
+    try:
+        found, reasons = measure.bench_figures("calibration", folder)
+    except (measure.MeasureError, OSError, KeyError) as error:
+        raise BenchError(f"calibration: {error}") from None
+    if "residual_signed_mv" not in found:
+        raise BenchError(f"calibration not measured: {'; '.join(reasons) or 'no residual'}")
+    for reason in reasons:
+        print(f"not measured: {reason}", file=sys.stderr)
+    return found
+
+
+def main():
+    try:
+        folder, header, netlist = environment()
+        header_text = header.read_text()
+
+        # block runs
+        for name in BLOCK_DECKS:
+            deck = folder / f"{name}.sp"
+            write_deck(ROOT / "benches" / "model" / f"{name}.sp", deck, header, netlist)
+            run_ngspice(deck, folder / f"{name}.log")
+        for seed in column_model.MISMATCH_SEEDS:
+            sample_header = folder / f"header_seed{seed}.spice"
+            sample_header.write_text(mismatch_header(header_text, seed))
+            deck = folder / f"comparator_seed{seed}.sp"
+            write_deck(ROOT / "benches" / "model" / "comparator_trip.sp", deck, sample_header, netlist,
+                       [(".param sweep=1", ".param sweep=0")])
+            run_ngspice(deck, folder / f"comparator_seed{seed}.log")
+        blocks_cpu = cpu_seconds()
+
+        # transistor calibration
+        calibration = folder / "calibration"
+        calibration.mkdir(exist_ok=True)
+        calibration_deck(calibration / "run.sp", header, netlist)
+        run_ngspice(calibration / "run.sp", calibration / "run.log")
+        transistor = measure_calibration(calibration)
+        calibration_cpu = cpu_seconds() - blocks_cpu
+
+        # model
+        parameters = column_model.parameters_from_runs(folder)
+        found = column_model.figures(parameters)
+        write_offsets(parameters, folder / OFFSETS_FILE)
+    except (BenchError, column_model.ModelError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    found["transistor_residual_mv"] = transistor["residual_signed_mv"]
+    if "settle_clocks" in transistor:
+        found["transistor_settle_clocks"] = transistor["settle_clocks"]
+    found["model_error_mv"] = abs(found["model_residual_mv"] - transistor["residual_signed_mv"])
+    found["cpu_blocks_s"] = blocks_cpu
+    found["cpu_calibration_s"] = calibration_cpu
+    for note in parameters.notes:
+        print(f"note: {note}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

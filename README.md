@@ -95,7 +95,7 @@ The pump's row is met but not signed off, because its long mirror devices
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
-Python 3 with pytest, a Python with KLayout's module named by `PYTHON_EXE`,
+Python 3 with pytest and matplotlib (for the datasheet's plots), a Python with KLayout's module named by `PYTHON_EXE`,
 the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`.

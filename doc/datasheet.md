@@ -24,10 +24,12 @@ During calibration both gates see the bias. A cycle samples for two clocks,
 compares once and then lets the pump move the compensation gate VC up or down
 by the decision. The descent runs 128, 64, 32, 16, 16, 8, 8, 4, 2 and 1 fine
 steps, one decision each, then 4 fine and 16 trim (quarter-step) dither cycles.
-READY rises 167 clocks after reset release. Each row then samples for 26
-clocks and opens the switches for two, runs four trim refresh cycles, settles
-for 16 clocks with the comparator enabled on the last two, and converts for
-264 clocks. The column latches the bench's Gray count when the comparator
+READY rises 167 clocks after reset release. Each row then runs a sample
+window of 28 clocks, in which SAMPLE pulses in the refresh cycles' rhythm
+(two clocks high, two low), runs four trim refresh cycles, settles for 16
+clocks with the comparator enabled on the last two, and converts for 264
+clocks. The pulses keep the shared VBIAS line in the same state at every
+refresh sample as in the calibration's dither. The column latches the bench's Gray count when the comparator
 first flips. A row is 324 clocks at 100 MHz, and a row_start on the last CONV
 clock starts the next row at once, so rows run back to back at that pitch.
 
@@ -150,10 +152,13 @@ through 50 ohm, a ramp line of 1 kohm and 1 pF, a column line of 5 kohm and
 decoupling. The simulator runs with `reltol=1e-3` and gear integration.
 The XSPICE devices force ngspice's truncation tolerance to 1. The
 conversion benches set it back to 7 (`set xtrtol=7`), which read a
-reference run's full-scale code (reltol 1e-5) in 60 % of the time, while the
-calibration benches keep 1, which matched the reference's settle and
-residual offset on two samples (`doc/design_notes.md`). The full-scale
-bench has no XSPICE device and runs at reltol 1e-5.
+reference run's full-scale code (reltol 1e-5) in 60 % of the time, and the
+stale deck sets 3, which reads its reference's code. The calibration and
+powerup benches run at reltol 1e-4 with trtol 7, which read the residual
+offset of seven reference runs (reltol 1e-5) within one search step and ran
+through the near-balanced compares at which reltol 1e-3 stopped in some runs
+(`doc/design_notes.md`). The full-scale bench has no XSPICE device and runs
+at reltol 1e-5.
 
 ## Bench CPU time
 

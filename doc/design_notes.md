@@ -198,20 +198,48 @@ fast_hot for the ratio of steps, because the trim mirror nodes carried
 1.3 fF; short Metal1 bars under both twins cut them to 0.5 fF. See the
 VIDLE note above for the change that made the steps insensitive to them.
 
-**Column on the extracted comparator.** With the comparator and the pump
-switches extracted in the column benches, calibration settled at 167 clocks
-in all 20 typical samples, but the residual offset at slow_cold read -1.2 to
--2.6 mV over 20 samples (+0.2 and +0.4 mV for two samples on the schematic),
--0.2 to -0.8 mV at typical and +0.4 to +1.0 mV at fast_hot, where sample 14
-stopped with a time step too small. The column's delay at slow_cold rose to
-2.35 ns (fall; 1.77 ns rise). So the trip of one compare after a sample and
-the trip of compares on every clock differ by about 2 mV at slow_cold on the
-drawn comparator. The extraction couples the reference gate to the decision
-latch (0.83 fF to rst, 0.39 fF to q), but a run with those couplings removed
-read the same offsets, so they are not the cause. DIP couples 0.40 fF to GP
-and DIN 0.48 fF to GN, and GP's share returns through the column line's RC;
-that asymmetry is the next suspect. Until it is found, the column
-configuration simulates the comparator's schematic.
+**Column on the extracted comparator: the latch sources remembered.** With
+the comparator and the pump switches extracted in the column benches, the
+residual offset at slow_cold read -1.2 to -2.6 mV over 20 samples (+0.2 and
++0.4 mV on the schematic), and the column's delay at slow_cold rose to
+2.35 ns. The block deck `benches/blocks/comparator_trips.sp` (sampler,
+comparator and lines, no XSPICE device, slow_cold, reltol 1e-4) compares the
+trip of the first compare after a sample (a) with the trip of the tenth
+compare on consecutive clocks after nine low decisions (b), as a conversion
+sees it. On the schematic (b) - (a) was +0.23 mV, on the extracted netlist
+-2.78 mV. Removing single extracted couplings from copies of the netlist
+found the cause: not GP or GN (every GP and GN coupling removed changed the
+difference by 0.02 mV) and not the reference gate (every vref coupling
+removed left -2.77 mV), but the latch NMOS sources sets and rsts, which
+couple 1.16 fF to each other and more to the latch nodes. With their
+couplings removed the difference was +0.24 mV. Those nodes were never reset:
+in the low phase they crept up towards VDD less a threshold, the side that had
+just won lagged, and each compare's trip followed the last decision. Two
+small PMOS now precharge sets and rsts to VDD while the clock is low. The
+difference is then +0.254 mV on both the schematic and the extracted
+netlist, and the column on both extracted blocks calibrates to 0.2 to
+0.4 mV at every corner (6 samples at slow_cold, 4 at typical and fast_hot).
+
+Three layout changes were tried first and dropped. Reordering the
+regeneration channel's tracks (rsts, rstb, setb, sets) cut sets to rstb from
+1.30 to 0.61 fF but raised setb to rstb from 2.2 to 3.4 fF, and read
+-3.15 mV. Trunks at least 1.5 um apart cut sets to rsts to 0.63 fF and read
+-0.92 mV, and drawing the second-stage input devices drain-left cut it to
+0.54 fF; each cost about 0.05 ns of delay and left about 1 mV. A first form of
+the trip deck held one level on every compare, so near the trip the
+decisions alternated and mixed the two histories (+2.81 mV extracted); the
+deck now forces nine low decisions before the tenth compare.
+
+**Delay on the extracted comparator.** What-if runs of comparator_delay at
+slow_cold on the extracted netlist (1.88 ns) with one group of wire
+capacitance removed read 1.47 ns without the second-stage nets, 1.52 ns
+without dip, din and tail, 1.58 ns without the latch nets and 1.69 ns
+without the clock nets. The precharge alone raised the delay to 1.97 ns.
+Wider clock drivers (the first clock inverter's NMOS and the second's PMOS
+at 2 um), second-stage buffer PMOS and decision-latch pull devices at twice
+their width bring it to 1.75 ns on the block and 1.99 ns in the column at
+slow_cold (the column's clock gate and DEC load add 0.24 ns). A 2 um output
+NMOS gained only 0.04 ns and was not kept.
 
 **Kit DRC passes a gap between two wide lines.** A planted slip that drew
 the pump's Metal3 supply spines 0.42 um wide at a 0.65 um pitch (0.23 um
@@ -337,6 +365,60 @@ abstol 1e-11 or gmin 1e-11 (0.4 mV, 167 clocks) and with chgtol 1e-15, and
 the stale deck with `set xtrtol=3` or abstol 1e-11 (both read 128). None
 of these has been run against the reltol 1e-5 reference yet, so CI keeps its
 settings and both rows stand in signoff/pending.
+
+**Settle late: the VBIAS line remembered the switches.** Slow_cold samples
+11 and 18 settled at 231 clocks in runs at reltol 1e-5 too, so that part of
+the settle misses was real. A probe of sample 11 showed VBIAS at the column
+0.69 mV above its source at every switch opening of the trim dither, and
+1 uV above it at the end of the row's sample window. Each SAMPLE edge draws
+or returns the three bias switches' channel charge through the line's
+20 kohm, which recovers with a time constant of about 12 ns, so in the
+four-clock rhythm of the calibration cycles the line never settles. After
+the long window, the four refresh samples opened at +0.40, +0.57, +0.64 and
++0.67 mV. GP and GN move with VBIAS together, but the compensation reference
+moves against a VC that does not, so the first refresh compare saw the trip
+about 0.3 mV of VBIAS times kc (0.35) away from the dither's, some two and a
+half trim steps, and three decisions in a row went the same way. With the
+line at 20 ohm both samples settled at 167 clocks. The sequencer now pulses
+SAMPLE through the row and idle windows in the refresh cycles' rhythm, two
+clocks closed and two open, so the line is in the same state at every refresh
+sample as in the dither. Both samples then settled at 167 clocks at
+reltol 1e-5.
+
+**Solver settings, second study.** The calibration bench was rerun from the
+CI's own run folders (schematic, before the sampling rhythm above) at several
+settings. Each cell gives settle clocks and residual offset; CPU is one run
+on one thread.
+
+| Sample | reltol 1e-5, trtol 1 | 1e-3, trtol 1 (CI) | 1e-3, trtol 2 | 1e-3, trtol 3 | 1e-3, abstol 1e-11 | 1e-4, trtol 2 | 1e-4, trtol 7 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| slow_cold 3 | 167, 0.2 mV | 231, 0.4 mV | 167, 0.4 mV | stopped | 231, 0.2 mV | 167, 0.2 mV | 167, 0.4 mV |
+| slow_cold 10 | 167, 0.2 mV | stopped | 167, 0.2 mV | 167, 0.4 mV | 167, 0.4 mV | 167, 0.2 mV | 167, 0.2 mV |
+| slow_cold 11 | 231, 0.2 mV | 231, 0.2 mV | 231, 0.2 mV | 167, 0.2 mV | | 167, 0.2 mV | |
+| slow_cold 18 | 231, 0.2 mV | 167, 0.2 mV | 231, 0.2 mV | 231, 0.4 mV | | 167, 0.2 mV | |
+| fast_hot 12 | 167, 0.8 mV | 239, 0.6 mV | 167, 1.0 mV | 167, 1.0 mV | 167, 0.6 mV | 167, 0.8 mV | 167, 0.6 mV |
+| fast_hot 13 | 167, 0.8 mV | 167, 0.4 mV | stopped | 167, 0.6 mV | | 167, 0.8 mV | 167, 0.8 mV |
+| CPU | 370 to 410 s | 119 s | 97 s | 89 s | 115 s | 175 to 185 s | 125 to 153 s |
+
+Every stop was "Timestep too small" about 0.4 ns after a clock edge, at a
+compare with a near-zero overdrive: both second-stage outputs sat at 0.68 V
+and SET and RST rose together. A probe bridge with hysteresis on DEC and
+CROSSED stopped at the same instant, so the bridge is not the cause. Only
+reltol 1e-4 ran every case, and it reads the reference's residual offset on
+all six. Its settle differs on samples 11 and 18, whose first refresh
+decisions lay within a fraction of a trim step of balance (see above); with
+the new sampling rhythm both the reference and reltol 1e-4 read 167 clocks
+on them. With the new rhythm, fast_hot sample 7 stopped at reltol 1e-3 and
+trtol 2 too, and read 167 clocks and 0.8 mV at reltol 1e-5, 0.6 mV at
+reltol 1e-4 with trtol 2, and 0.8 mV with trtol 7; slow_cold samples 11 and
+18 read 167 clocks and 0.2 mV at reltol 1e-5 and 167 clocks and 0.4 mV at
+reltol 1e-4 with trtol 7. The calibration and powerup benches now run at
+reltol 1e-4 with ngspice's own trtol of 7 (`option reltol=1e-4` and
+`set xtrtol=7` in their control sections), the cheapest setting that ran
+every case and read the reference within one search step.
+The stale deck, which stopped at trtol 7, read the reference's code (128,
+reltol 1e-5, 1497 s) at trtol 3 in 313 s and with abstol 1e-11 in 249 s; it
+now runs at trtol 3.
 
 **Full scale read 251 at fast_hot.** In the CI run, conversion3 at fast_hot
 read 251 for the full-scale level (exactly 0.10 V), 4 LSB early, while
