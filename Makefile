@@ -51,6 +51,7 @@ demo: all
 # design-review cases too long for CI, results recorded in doc/design_review.rst
 review: all
 	signoff sim $(CONFIG) returning --corner typical
+	signoff sim $(CONFIG) pause --corner fast_hot
 
 # block benches at corners that cross the signed-off ones, results in doc/corner_crossings.md
 crossings: all

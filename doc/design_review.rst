@@ -34,7 +34,9 @@ First review
        before the settle compares and the row read 127 (CI run of
        40f9f27, gear integration; 128 with trapezoidal integration). In
        the CI run of 0443889 the deck stopped with a time step too small
-       at 3.83 us, and the row stands in ``signoff/pending``.
+       at 3.83 us. It now runs at trtol 3, which reads the reltol 1e-5
+       run's code, and reads 128 on the extracted comparator (CI run of
+       8c6b6d5).
    * - D2
      - Refresh ran while the ramp and column were still returning, moving
        VC 1.2 mV per bright row, with a 13 ns switch time constant.
@@ -56,11 +58,11 @@ First review
      - conversion3 has its top level at exactly 0.10 V (must read 255).
        Bench ``range`` at every corner: a row past full scale reads 255,
        then a row 10 mV above the reset level reads 0. In the CI run of
-       0443889 (schematic) conversion3 read 255, 128 and 3 at typical,
-       255, 128 and 4 at slow_cold and 255, 128 and 3 at fast_hot. The
-       full-scale row's error before rounding (bench ``fullscale``,
-       reltol 1e-5) is 0.18, 0.03 and 1.23 LSB, so row fullscale_error is
-       pending at fast_hot.
+       8c6b6d5 (extracted comparator and pump switches) conversion3 read
+       255, 128 and 3 at every corner, and range read 255 and then 0 at
+       every corner. The full-scale row's error before rounding (bench
+       ``fullscale``, reltol 1e-5) is 0.16, 0.02 and 1.09 LSB, so row
+       fullscale_error is pending at fast_hot.
    * - D4
      - A one-clock reset left VC at 0.34 V and GN behind GP, so READY rose
        with 10 mV of offset, or the first descent step went the wrong way.
@@ -71,9 +73,9 @@ First review
        ``powerup`` (typical and slow_cold): .ic VC = 0, GP = 0.45 V,
        GN = 0 and a one-clock reset; bench ``powerup_mid`` (slow_cold):
        the same with a second one-clock reset in the middle of the
-       descent. CI run of 0443889 (schematic): 167 clocks and 0.4 mV at
-       typical and at slow_cold, and 167 clocks from the second release
-       and 0.2 mV for the reset in mid-descent.
+       descent. CI run of 8c6b6d5 (extracted): 167 clocks with 0.4 mV at
+       typical and 0.2 mV at slow_cold, and 167 clocks from the second
+       release and 0.2 mV for the reset in mid-descent.
    * - D5
      - settle_clocks could not exceed about 123, so a loop still walking
        passed.
@@ -84,10 +86,10 @@ First review
      - ``tools/measure.py`` and its tests. The planted fault that halves
        the coarse leg is not built; the circuit fault in place copies the
        fine leg into the trim up mirror and fails row pump_step_ratio.
-       In the CI run of 0443889 (schematic) all 20 typical samples settled
-       at 167 clocks, and 4 slow_cold and 1 fast_hot samples printed 231
-       or 239, with the first refresh decisions leaning the dither's last
-       way. The row is pending, see ``doc/design_notes.md``.
+       In the CI run of 8c6b6d5 (extracted) 58 of 60 runs settled at 167
+       clocks, slow_cold sample 3 at 239, and slow_cold sample 20 stopped
+       with a time step too small. The row is pending, see
+       ``doc/design_notes.md``.
    * - D6
      - Calibration reach at slow_cold was about 3 sigma.
      - serious
@@ -96,15 +98,20 @@ First review
      - Bench ``reach`` (rows reach_offset and reach_settle): 30 mV of
        column offset injected either way at slow_cold and fast_hot (4.5
        sigma of the 6.65 mV measured before calibration). CI run of
-       0443889 (schematic): residual -0.4 and 1.2 mV at slow_cold, 0 and
-       1.0 mV at fast_hot, 167 clocks in all four.
+       8c6b6d5 (extracted): residual -0.6 and 1.0 mV at slow_cold, -0.4
+       and 1.0 mV at fast_hot, 167 clocks in all four.
    * - D7
      - At fast_hot the fine step was close to the decision noise.
      - serious
      - Trim leg (IP/4) for the final dither and the row refresh; decision
        noise in the model.
-     - Pump block deck prints the trim steps. The model's 99.9th
-       percentile over 1000 columns is pending.
+     - Pump block deck prints the trim steps. Row decision_noise_offset
+       (bench ``model``): the model's 99.9th percentile of residual offset
+       over 1000 columns, decision noise from .noise included, at most
+       1.5 mV. CI run of 8c6b6d5: 2.85, 3.04 and 4.25 mV at typical,
+       slow_cold and fast_hot, dominated by the model's history term,
+       which disagrees with the transistors (row model_agreement); both
+       are pending.
    * - D8
      - CI time was about twice the aim.
      - serious
@@ -117,7 +124,8 @@ First review
      - VBIAS = 0.45 V, a wide and short input pair, a stage budget of
        1.4 ns.
      - Bench ``delay`` prints the first-stage time beside
-       clock_to_output_ns.
+       clock_to_output_ns. CI run of 8c6b6d5 (extracted): 1.99 ns at
+       slow_cold, first stage 0.92 ns.
    * - D10
      - The drift budget used the wrong capacitance and interval.
      - minor
@@ -162,8 +170,15 @@ These cases were found by reading the plan after the first review.
      - serious
      - The sequencer runs an idle refresh (28 sample clocks and four trim
        cycles) whenever 2000 clocks pass without a refresh.
-     - Sequencer bench checks the idle refresh. The first row after a 1 ms
-       pause on transistors is pending.
+     - Sequencer bench checks the idle refresh. Bench ``pause``
+       (``make review``, fast_hot, outside CI for its 20 minutes): a
+       trip search, a pause of 2300 clocks with one idle refresh, and a
+       second trip search. Extracted comparator and pump switches (the
+       row's last run in CI, of 8c6b6d5, 1296 s): 0.35 mV before the pause
+       and 0.45 mV after it, one idle refresh. Schematic runs (signoff
+       sim): 0.20 and 0.70 mV after the pause for two mismatch samples,
+       and VC drifted 0.43 mV in the 2000 clocks before the idle refresh,
+       which brought it back.
    * - R3
      - The halving search has no redundancy, so a 5 % up/down pump
        mismatch leaves about 2 mV at the column.
@@ -204,15 +219,17 @@ notes after the first column landed. Figures are from schematic runs with
        recovering from the switches' turn-on, which a row's 28-clock window
        does not, so the first refresh compare saw another trip (typical
        sample 2 settled at 231 clocks, also at reltol 1e-5; 167 with a
-       500 ohm source or 2.4 pF of decoupling). The row and idle windows
-       now open the switches for their last two clocks, so every refresh
-       sample starts from a turn-on as a calibration sample does.
-     - Every column bench at 20 kohm. The switches now open for two clocks
-       before the first refresh sample (one clock fixed typical samples 1
-       and 2 but left 2 of 10 at 231). CI run of 0443889 (schematic): all
-       20 typical samples settle at 167 clocks and every residual offset
-       is within 0.6 mV; 4 slow_cold and 1 fast_hot samples still settle
-       late (row calibration_settle pending).
+       500 ohm source or 2.4 pF of decoupling). The line sits 0.69 mV
+       high at every switch opening of the dither and settles fully in a
+       held window, so the row and idle windows now pulse SAMPLE in the
+       refresh cycles' rhythm, and the line is in the same state at every
+       refresh sample.
+     - Every column bench at 20 kohm. With the pulsed window the two
+       slow_cold samples that settled at 231 clocks at reltol 1e-5 settle
+       at 167, and a schematic run of 20 slow_cold samples settled at 167
+       in all (signoff sim). CI run of 8c6b6d5 (extracted): 58 of 60 runs
+       at 167 clocks, slow_cold sample 3 at 239, one run stopped; every
+       residual offset within 0.6 mV (rows pending).
    * - R5
      - Trim up and down steps differed by 1.3 to 1.6 times away from
        VBIAS, because each pulse left the leg node's charge on VC.
@@ -222,10 +239,10 @@ notes after the first column landed. Figures are from schematic runs with
        and another level.
      - Row ``pump_step_ratio`` (bench ``pump_steps``, fine and trim up
        against down with VC at 0.35, 0.45 and 0.55 V, at most 1.2):
-       1.03 at typical, 1.05 at slow_cold, 1.06 at fast_hot (CI run of
-       0443889, schematic), and 1.04, 1.06 and 1.07 with the drawn
-       switch block extracted (``signoff run signoff/pump.toml``). Planted
-       fault ``trim_up_as_fine`` must fail it.
+       1.04, 1.06 and 1.07 at typical, slow_cold and fast_hot with the
+       drawn switch block extracted (``signoff run signoff/pump.toml``,
+       CI run of 0443889). Planted fault ``trim_up_as_fine`` must fail
+       it.
    * - R6
      - Under 1000 columns of mirror gates the bias lines take about a
        millisecond to come up, so a calibration started early runs with

@@ -76,15 +76,17 @@ clock starts the next row at once, so rows run back to back at that pitch.
 
 Every output changes on the falling clock edge, so the comparator, which
 decides on the rising edge, sees stable controls. After READY, an idle
-refresh (a 28-clock window and four trim cycles, as in a row) runs whenever 2000 clocks pass
-without a refresh, so VC does not drift away during long pauses between rows.
+refresh (a 28-clock window and four trim cycles, as in a row) runs whenever
+2000 clocks pass without a refresh, so VC does not drift away during long
+pauses between rows. In the row and idle windows, SAMPLE pulses two clocks
+high and two low, in the rhythm of the refresh cycles.
 
 ## Blocks
 
 | Block | File | Contents |
 | --- | --- | --- |
 | sampler | `cells/sampler.sp` | CR and CS of 150 fF and CB of 300 fF (cap_cmim), two 0.7 um / 0.3 um NMOS switches to VBIAS |
-| comparator | `cells/comparator.sp` | PMOS-input double-tail latch (input pair 5 um / 0.3 um), PMOS compensation pair (3 um / 0.5 um) sharing the clocked tail, the compensation reference held on 300 fF, tail reset, gate charge balance, SR latch and output driver |
+| comparator | `cells/comparator.sp` | PMOS-input double-tail latch (input pair 5 um / 0.3 um), PMOS compensation pair (3 um / 0.5 um) sharing the clocked tail, the compensation reference held on 300 fF, tail reset, gate charge balance, latch sources precharged while the clock is low, SR latch and output driver |
 | pump_sources | `cells/pump_sources.sp` | the long mirror devices of the trim (IP/4), fine (IP) and coarse (8 IP) legs from VBN and VBP |
 | pump_switches | `cells/pump_switches.sp` | two equal cascodes a leg, to VC and to VIDLE, with gate drivers from VCAS, preset switch, 1 pF hold capacitor |
 | column_logic | `cells/column_logic.sp` | clock gating, DEC clear, pump gating, CROSSED with its arming latch, latch enable |
@@ -98,7 +100,10 @@ with the copy rather than drawn through the input network. Without it, GP rose
 by about 47 mV for each high phase, the column line's RC carried part of that
 into the next compare, and the trip after one compare differed from the trip
 in continuous conversion by about 1.5 mV at the column, which calibration
-cannot see.
+cannot see. For the same reason the sources of the latch NMOS are precharged
+to VDD while the clock is low: left floating, they kept the last decision,
+and on the drawn comparator a conversion's trip then lay 2.8 mV from the
+trip that calibration had nulled.
 
 Each pump leg's current flows through one of two equal cascodes, to VC or to
 VIDLE, whose gates swap between VCAS and off. The mirror node under them

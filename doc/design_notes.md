@@ -454,3 +454,36 @@ it on, so gate tunnelling into GP is the physical part (see the comparator
 section). The rest, about 1.5 LSB, was the solver at trtol 1 (see the solver
 settings above).
 
+
+## Model
+
+**Model and transistors disagree on the history term.** The first cut of the
+column model (`tools/column_model.py`, bench model, signoff sim on the
+schematic comparator before the latch-source precharge) read residual
+offsets of 1.63, 1.12 and 2.65 mV for the nominal column at typical,
+slow_cold and fast_hot, where the transistor calibration of the same column
+read 0.4 mV at each. Most of the model's figure is its history term: the
+block deck `benches/model/comparator_trip.sp` finds the trip of the eighth
+compare on consecutive clocks 1.1 to 2.5 mV (column-referred) past the trip
+of one compare after a sample. With that term at zero the model reads
+-0.10, +0.03 and +0.12 mV. Driving the comparator clock from the column
+logic instead of a kit buffer gave the same term (3.44 against 5.18 mV at
+typical). The deck holds one level on all eight compares, while the column's
+trip search rises through the trip, and the precharge of the latch sources
+(see the Layout section) came after these runs, so both are to be checked
+first. model_agreement and the model's D7 row stand in `signoff/pending`.
+
+**Decision noise estimate.** The comparator's .noise, integrated from the
+row rate to half the inverse of the time the first stage takes to bring DIP
+halfway, gives 0.55 mV at the gate at typical (1.16 mV at the column), about
+twice the plan's 0.3 mV. It is an estimate: ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+## Corners
+
+**Crossing corners.** `make crossings` runs each block's shortest bench at
+ss and 0 C with 1.32 V, at ff and 85 C with 1.08 V, and with the passives at
+the opposite corner to the transistors. One run, made before the latch-source
+precharge and the sampling rhythm (`doc/corner_crossings.md`), met every row
+but the full-scale row at ff, 85 C, 1.32 V with wcs passives, 1.057 LSB
+against 1, from the same gate current as at fast_hot (Comparator section).
