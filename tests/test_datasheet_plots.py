@@ -68,7 +68,7 @@ def test_writes_every_plot(run, tmp_path):
     "model/typical/calibration/vc_trace.txt",
     "model/typical/calibration/probes.vcd",
     "model/fast_hot/column_offsets.csv",
-    "values.csv",
+    "calibration/typical_sample_1/cells.spice",
 ])
 def test_missing_input_fails(run, tmp_path, missing):
     target = run / missing
@@ -101,3 +101,19 @@ def test_ready_that_never_rises_fails(run, tmp_path):
     result = plot(run, tmp_path / "doc")
     assert result.returncode == 1
     assert "READY never rises" in result.stderr
+
+
+def test_stopped_run_is_named(run, tmp_path):
+    folder = run / "calibration" / "fast_hot_sample_2"
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.8e-06\n")
+    result = plot(run, tmp_path / "doc")
+    assert result.returncode == 0, result.stderr
+
+
+def test_missing_result_without_a_stop_fails(run, tmp_path):
+    folder = run / "calibration" / "fast_hot_sample_2"
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+    result = plot(run, tmp_path / "doc")
+    assert result.returncode == 1

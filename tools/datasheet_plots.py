@@ -83,17 +83,21 @@ def read_post(path, names):
     return figures
 
 
+EXTRACTED = re.compile(r"^\* (\w+), extracted by ", re.M)
+
+
 def netlist_kind(spec):
-    """The netlist that every measured row of values.csv was simulated on, or "transistors" if they differ."""
-    path = Path(spec) / "values.csv"
+    """Words for the plot titles: transistors, and the cells that the calibration runs took from extracted layouts.
+
+    values.csv calls a mixed netlist "schematic", so the cells are read from a calibration run's cells.spice."""
+    runs = run_folders(spec, "calibration")
+    path = runs[0][2] / "cells.spice"
     if not path.is_file():
         raise PlotError(f"{path}: missing")
-    with open(path, newline="") as table:
-        rows = list(csv.DictReader(table))
-    if not rows or "netlist" not in rows[0]:
-        raise PlotError(f"{path}: no netlist column")
-    kinds = {row["netlist"] for row in rows} - {"configured", ""}
-    return f"transistors, {kinds.pop()}" if len(kinds) == 1 else "transistors"
+    extracted = sorted(set(EXTRACTED.findall(path.read_text(errors="replace"))))
+    if not extracted:
+        return "transistors, schematic"
+    return f"transistors, {' and '.join(extracted)} extracted"
 
 
 # plot inputs
@@ -131,13 +135,22 @@ def model_transfer(spec):
     return codes, None
 
 
+STOPPED = "Timestep too small"
+
+
 def residual_offsets(spec):
-    """{corner: [(sample, residual in mV)]} of the calibration bench's mismatch samples."""
+    """{corner: [(sample, residual in mV, or None for a run whose simulator stopped)]} of the mismatch samples.
+
+    A run with no post.log counts as stopped only when its run.log records the simulator's stop."""
     found = {}
     for corner, sample, folder in run_folders(spec, "calibration"):
         if sample is None:
             raise PlotError(f"{folder}: not a mismatch sample")
-        value = read_post(folder / "post.log", ["residual_signed_mv"])["residual_signed_mv"]
+        log = folder / "run.log"
+        if not (folder / "post.log").is_file() and log.is_file() and STOPPED in log.read_text(errors="replace"):
+            value = None
+        else:
+            value = read_post(folder / "post.log", ["residual_signed_mv"])["residual_signed_mv"]
         found.setdefault(corner, []).append((sample, value))
     return found
 
@@ -239,7 +252,7 @@ def plot_codes(pyplot, path, series, lsb, transfer, absent, netlist):
     codes_axis.set_ylabel("Code")
     codes_axis.set_ylim(-5, FULL_SCALE + 10)
     source = f"{netlist}, and model" if transfer else netlist
-    codes_axis.set_title(f"Codes against input level ({source})", fontsize=10)
+    codes_axis.set_title(f"Codes against input level\n({source})", fontsize=9)
     codes_axis.legend(fontsize=7, loc="upper left")
     error_axis.set_xlabel("Input level below reset (V)")
     error_axis.set_ylabel("Error (LSB)")
@@ -259,18 +272,23 @@ def plot_residuals(pyplot, path, residuals, netlist):
     width = 0.5 / max(len(corners), 1)
     for index, corner in enumerate(corners):
         shift = (index - (len(corners) - 1) / 2) * width
-        samples = residuals[corner]
+        samples = [(sample, value) for sample, value in residuals[corner] if value is not None]
+        stopped = [sample for sample, value in residuals[corner] if value is None]
+        label = f"{corner}, {len(samples)} samples"
+        if stopped:
+            label += ", stopped: " + ", ".join(str(sample) for sample in stopped)
         axis.plot([sample + shift for sample, _ in samples], [value for _, value in samples], "o", markersize=4,
-                  color=palette[corner], label=f"{corner}, {len(samples)} samples")
+                  color=palette[corner], label=label)
     for limit in (-RESIDUAL_LIMIT_MV, RESIDUAL_LIMIT_MV):
         axis.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
     axis.axhline(0.0, color="0.6", linewidth=0.8)
     axis.set_xlabel("Mismatch sample")
     axis.set_ylabel("Residual offset, column-referred (mV)")
-    reach = max([2.0 * RESIDUAL_LIMIT_MV] + [1.1 * abs(value) for samples in residuals.values() for _, value in samples])
+    reach = max([2.0 * RESIDUAL_LIMIT_MV] + [1.1 * abs(value) for samples in residuals.values() for _, value in samples
+                                             if value is not None])
     axis.set_ylim(-reach, reach)
     axis.xaxis.get_major_locator().set_params(integer=True)
-    axis.set_title(f"Residual offset after calibration ({netlist})", fontsize=10)
+    axis.set_title(f"Residual offset after calibration\n({netlist})", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="lower right")
     save(fig, path)
@@ -287,7 +305,7 @@ def plot_vc(pyplot, path, times, values, ready, netlist):
     axis.set_xlabel("Time (us)")
     axis.set_ylabel("VC (V)")
     axis.set_xlim(0, times[-1] * 1e6)
-    axis.set_title(f"VC through one calibration, typical ({netlist})", fontsize=10)
+    axis.set_title(f"VC through one calibration, typical\n({netlist})", fontsize=9)
     axis.grid(alpha=0.3)
     save(fig, path)
     pyplot.close(fig)

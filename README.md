@@ -26,18 +26,19 @@ The design is described in `doc/datasheet.md`, the review of its plan in
 
 The table below is signoff's `spec/table.md` for the column configuration
 from the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit
-0443889 on 2026-12-25, 38 minutes on 8 cores. Every analog figure is from
-schematic netlists with estimated wire loads: the comparator and the pump
-switch block are drawn, and their own configurations pass on the extracted
-layouts (below), but the column benches still simulate their schematics (see
-`extracted_core` in `signoff/pending`). The model rows wait for the model.
-Residual offset and settling read "not measured" because one of their 60
-runs (slow_cold sample 10) stopped with a time step too small; the other 59
-read at most 0.6 mV, and 5 of them settled late. That run and the stale
-case, which stopped the same way, made the verdict SIGNOFF FAIL; both stand
-in `signoff/pending` now with every other missed row. The CI run of 3f8e459,
-which added them there, read the same table and ended SIGNOFF OPEN for the
-column and the pump and SIGNOFF PASS for the comparator, in 41 minutes.
+CI2HASH on 2026-12-26, CI2TIME minutes on 8 cores. The column benches
+simulate the comparator and the pump switch block from their extracted
+layouts (Magic, capacitance only) and every other block from its schematic,
+so signoff labels their rows "on the schematic". The model rows come from
+the Python model of the bench model against one transistor calibration at
+each corner. The verdict was SIGNOFF OPEN: residual offset and settling read
+"not measured" because slow_cold sample 20 of 60 stopped with a time step
+too small (the other 59 read at most 0.6 mV, and one settled at 239 clocks,
+which a reltol 1e-5 rerun puts at 167), the model misses its agreement and
+its D7 row, and the full-scale row misses at fast_hot; all of them stand in
+`signoff/pending`. The offset before calibration reads "not measured"
+because typical sample 15 lies outside the trip search of plus or minus
+25 mV; the other 19 have a sigma of 7.0 mV.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +73,7 @@ The drawn blocks, from the same run, on their extracted layouts:
 
 | Configuration | DRC | LVS | Row | typical | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| comparator (618 um2) | 0 errors | match | clock-to-output at 2 mV | 0.98 ns | 1.88 ns | 0.66 ns | 2 ns |
+| comparator (618 um2) | 0 errors | match | clock-to-output at 2 mV | 0.86 ns | 1.75 ns | 0.56 ns | 2 ns |
 | pump (pump_switches, 777 um2) | 0 errors | match | pump step ratio | 1.04 | 1.06 | 1.07 | 1.2 |
 
 The pump's row is met but not signed off, because its long mirror devices
@@ -87,6 +88,8 @@ The pump's row is met but not signed off, because its long mirror devices
 | `rtl/` | the SystemVerilog sequencer |
 | `benches/` | the column benches (plain ngspice decks), their shared rig in `benches/lib/`, the bench-side Verilog top with the Gray count, and block-level development decks in `benches/blocks/` |
 | `tools/measure.py` | figures from a bench's probe dump |
+| `tools/column_model.py`, `tools/model_bench.py` | the column and array model, and the bench that feeds it from block runs (`benches/model/`) and compares it with a transistor calibration |
+| `tools/datasheet_plots.py` | the datasheet's curves from a signoff run's outputs (`make plots`) |
 | `tools/layout_rules.py` | the own measurement of LU.b and the wide-metal spacing on the drawn blocks |
 | `tools/layout_png.py` | the layout pictures in `doc/` |
 | `tests/` | tests of the tools, the sequencer's Icarus benches, small layouts in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -107,6 +110,16 @@ five levels at typical, printing the codes, and a calibration with its residual
 offset) is:
 
     make demo
+
+It runs two simulations one after the other on one core, about 22 minutes in
+all (conversion5 took 1100 s and a calibration about 190 s of CPU in the CI
+run of 8c6b6d5).
+
+Longer records run outside CI: `make review` (the returning case at typical
+and the first row after a long pause at fast_hot, about 20 minutes each),
+`make crossings` (every block's shortest bench at four crossing corners,
+`doc/corner_crossings.md`) and `make plots` (the layout pictures and the
+datasheet's curves from the last `signoff run`).
 
 The tests, as CI runs them (build the sequencer model and both layouts from
 source, the tool tests, the own layout rules on both layouts, and `signoff

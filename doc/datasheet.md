@@ -114,39 +114,71 @@ the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 
 ## Results
 
-Figures from the CI run of commit 0443889 (`signoff run`, gear integration,
-`reltol=1e-3`) at the kit's corners (typical: tt, 1.20 V, 27 C; slow_cold:
-ss, 1.08 V, 0 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives).
-Column figures are from schematic netlists with estimated wire loads, and
-every bias line runs at one column's share of its array driver. The block
-rows at the end are from the extracted layouts. No figure is from the model
-yet. The whole row table is in the README.
+Figures from the CI run of commit 8c6b6d5 (`signoff run`, gear integration,
+`reltol=1e-3`, the calibration benches at `reltol=1e-4`) at the kit's corners
+(typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, 0 C, wcs passives;
+fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches simulate the
+comparator and the pump switch block from their extracted layouts (Magic,
+capacitance only) and the other blocks from their schematics with estimated
+wire loads, and every bias line runs at one column's share of its array
+driver. Model figures come from the bench model. The CI run of CI2HASH,
+which moved the pause case outside CI, read the same figures. The whole row
+table is in the README.
 
-| Figure | typical | slow_cold | fast_hot | Limit |
-| --- | --- | --- | --- | --- |
-| Residual offset after calibration, worst of 20 samples (0.2 mV search step) | 0.6 mV | 0.4 mV (19 samples) | 0.6 mV | 1.5 mV |
-| Calibration settled, worst of 20 samples | 167 clocks | 231 clocks (4 of 19 late) | 239 clocks (1 of 20 late) | 200 clocks, missed |
-| Offset before calibration, sigma of 20 samples | 7.77 mV | | | reported only |
-| Offset drift over a 20 us row | | | 0.3 mV (0.05 mV search step) | 0.5 mV |
-| Clock-to-output delay at 2 mV overdrive | 0.73 ns | 1.32 ns | 0.51 ns | 2 ns |
-| First-stage time, beside the delay | 0.34 ns | 0.63 ns | 0.24 ns | |
-| Codes at five levels (6, 64, 128, 192, 249 read) | 0.6 LSB | | | 1 LSB |
-| Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.8 LSB (255, 128, 4) | 0.2 LSB (255, 128, 3) | 1 LSB |
-| Full-scale row, crossing error before rounding (reltol 1e-5) | 0.18 LSB | 0.03 LSB | 1.23 LSB | 1 LSB, missed |
-| Column power while converting | 26.3 uW | | | 60 uW |
-| Pump steps, up against down, VC 0.35 to 0.55 V | 1.03 | 1.05 | 1.06 | 1.2 |
-| Bias start-up, pump currents within 1 % | 0.83 ms | 1.08 ms | 0.65 ms | 1.5 ms |
-| Comparator delay at 2 mV, block alone, extracted | 0.98 ns | 1.88 ns | 0.66 ns | 2 ns |
-| Pump steps, extracted switch block | 1.04 | 1.06 | 1.07 | 1.2 |
+| Figure | typical | slow_cold | fast_hot | Limit | Source |
+| --- | --- | --- | --- | --- | --- |
+| Residual offset after calibration, 20 samples (0.2 mV search step) | 0.2 to 0.4 mV | 0 to 0.4 mV (19 samples, sample 20 stopped) | 0 to 0.6 mV | 1.5 mV, not signed off | extracted |
+| Calibration settled, 20 samples | 167 clocks | 167, and 239 for sample 3 (167 at reltol 1e-5) | 167 clocks | 200 clocks, missed | extracted |
+| Offset before calibration | sigma 7.0 mV of 19 samples (sample 15 outside the search of 25 mV) | | | reported only | extracted |
+| Offset drift over a 20 us row | | | 0.2 mV (0.05 mV search step) | 0.5 mV | extracted |
+| Clock-to-output delay at 2 mV overdrive | 1.01 ns | 1.99 ns | 0.67 ns | 2 ns | extracted |
+| First-stage time, beside the delay | 0.48 ns | 0.92 ns | 0.31 ns | | extracted |
+| Codes at five levels (6, 64, 128, 192, 249 read) | 0.6 LSB | | | 1 LSB | extracted |
+| Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 1 LSB | extracted |
+| Full-scale row, crossing error before rounding (reltol 1e-5) | 0.16 LSB | 0.02 LSB | 1.09 LSB | 1 LSB, missed | extracted |
+| Column power while converting | 48.3 uW | | | 60 uW | extracted |
+| Model residual offset against the transistor calibration | 1.48 mV | 2.09 mV | 2.64 mV | 0.5 mV, missed | model |
+| Model, 99.9th percentile over 1000 columns (D7) | 2.85 mV | 3.04 mV | 4.25 mV | 1.5 mV, missed | model |
+| Model, fixed-pattern offset sigma over 1000 columns | 0.098 LSB | 0.077 LSB | 0.122 LSB | 0.25 LSB (stretch) | model |
+| Pump steps, up against down, VC 0.35 to 0.55 V | 1.04 | 1.06 | 1.07 | 1.2 | extracted switches |
+| Bias start-up, pump currents within 1 % | 0.83 ms | 1.08 ms | 0.65 ms | 1.5 ms | schematic |
+| Comparator delay at 2 mV, block alone | 0.86 ns | 1.75 ns | 0.56 ns | 2 ns | extracted |
 
-The design-review cases from the same run (schematic): 30 mV of column
-offset injected either way calibrated out to -0.4 and 1.2 mV at slow_cold and
-0 and 1.0 mV at fast_hot, each in 167 clocks (D6); a one-clock reset from
-VC = 0 and GN = 0 left 0.4 mV at typical and slow_cold, and a second
-one-clock reset in the middle of the descent 0.2 mV, all in 167 clocks
-(D4); a row past full scale read 255 and the next row, 10 mV above the reset
-level, read 0 at every corner (D3, R1). The stale-decision case (D1) stopped
-with a time step too small in this run and is listed in `signoff/pending`.
+Column power rose from 26.3 uW (schematic, CI run of 0443889) to 48.3 uW.
+The extracted wiring of both drawn blocks, the latch-source precharge and
+the comparator's wider clock and latch devices all came in between; their
+shares have not been measured.
+The model's figures are dominated by its history term, which disagrees with
+the transistors (`doc/design_notes.md`, Model), so they are not yet a
+prediction of the array.
+
+The design-review cases from the same run (extracted): 30 mV of column
+offset injected either way calibrated out to -0.6 and 1.0 mV at slow_cold
+and -0.4 and 1.0 mV at fast_hot, each in 167 clocks (D6); a one-clock reset
+from VC = 0 and GN = 0 left 0.4 mV at typical and 0.2 mV at slow_cold, and a
+second one-clock reset in the middle of the descent 0.2 mV, all in 167
+clocks (D4); a row past full scale read 255 and the next row, 10 mV above the
+reset level, read 0 at every corner (D3, R1); the stale-decision row read 128
+(D1); and the first row after a pause of 2300 clocks with one idle refresh
+read 0.45 mV at fast_hot, against 0.35 mV before the pause (R2, now run
+outside CI with `make review`).
+
+## Plots
+
+Written by `make plots` (`tools/datasheet_plots.py`) from the outputs of the
+CI run of CI2HASH.
+
+![Codes against input level](codes.png)
+
+![Residual offset of every sample](residual_offset.png)
+
+![VC through one calibration](vc_calibration.png)
+
+![Model offsets over 1000 columns](model_histogram.png)
+
+![Comparator layout](comparator_layout.png)
+
+![Pump switch block layout](pump_switches_layout.png)
 
 ## Simulation
 
@@ -167,26 +199,29 @@ at reltol 1e-5.
 
 ## Bench CPU time
 
-Wall time of each run in the CI run of commit 0443889, on 8 cores with up to
-8 runs at a time, so each is close to the run's CPU time under that load. The
-whole CI run took 38 minutes (264 CPU minutes).
+Wall time of each run in the CI run of commit 8c6b6d5, on 8 cores with up to
+8 runs at a time, so each is close to the run's CPU time under that load. That
+whole CI run took 64 minutes (423 CPU minutes) with the pause case in it; the
+CI run of CI2HASH, without it, took CI2TIME minutes.
 
 | Bench | Runs | Time of one run | What it simulates |
 | --- | --- | --- | --- |
-| calibration | 60 | 119 s median, 126 s worst | reset, calibration, a row at clock 200, trip search stopped after the crossing |
-| uncalibrated | 20 | 54 s median, 72 s worst | VC held by PRESET, a coarse trip search, controls through kit cells |
-| drift | 1 | 765 s | two rows 20 us apart, trip searches |
-| delay | 3 | 187 s median, 192 s worst | one row, 132 clocks of CONV |
-| conversion5 | 1 | 931 s | calibration and five rows with the count latches |
-| conversion3 | 3 | 587 s median, 607 s worst | calibration and three rows |
-| fullscale | 3 | 283 s median, 292 s worst | one full-scale row of the input network at reltol 1e-5 |
-| reach | 4 | 113 s median, 120 s worst | calibration with 30 mV injected, trip search |
-| powerup, powerup_mid | 3 | 124 to 140 s | reset from VC = 0, calibration, trip search |
-| range | 3 | 454 s median, 467 s worst | calibration and two rows |
-| stale | 1 | 182 s until it stopped | one row with the nudged column |
-| pump_steps | 3 | 28 s | three pumps, one pulse of each leg each way |
+| calibration | 60 | 191 s median, 219 s worst | reset, calibration, a row at clock 200, trip search stopped after the crossing (reltol 1e-4) |
+| uncalibrated | 20 | 77 s median, 104 s worst | VC held by PRESET, a coarse trip search, controls through kit cells |
+| drift | 1 | 1018 s | two rows 20 us apart, trip searches |
+| delay | 3 | 243 s median, 249 s worst | one row, 132 clocks of CONV |
+| conversion5 | 1 | 1100 s | calibration and five rows with the count latches |
+| conversion3 | 3 | 704 s median, 767 s worst | calibration and three rows |
+| model | 3 | about 395 s each (block runs 211 s, transistor calibration 175 s of CPU) | block runs for the model's parameters, one calibration, the model |
+| fullscale | 3 | 352 s median, 377 s worst | one full-scale row of the input network at reltol 1e-5 |
+| reach | 4 | 186 s median, 193 s worst | calibration with 30 mV injected, trip search |
+| powerup, powerup_mid | 3 | 193 to 219 s | reset from VC = 0, calibration, trip search |
+| range | 3 | 535 s median, 569 s worst | calibration and two rows |
+| stale | 1 | 391 s | one row with the nudged column |
+| pump_steps | 3 | 36 s | three pumps, one pulse of each leg each way |
 | bias_startup | 3 | 1 s | the bias block with 1000 columns of mirror gates |
-| comparator_delay (drawn comparator) | 3 | 44 s | the extracted comparator alone |
+| comparator_delay (drawn comparator) | 3 | 45 s | the extracted comparator alone |
 | pump_steps (drawn pump) | 3 | 38 s | the extracted switch block |
-| trim_up_as_fine (planted fault) | 3 | 30 s | pump_steps on the patched copy |
+| trim_up_as_fine, refresh_one_cycle_short (planted faults) | 3 and 1 | 30 s, under 1 min | pump_steps and the sequencer bench on the patched copies |
 | sequencer, flow | 1 each | under 1 min, 3 min | Icarus benches, stock OpenROAD flow |
+| pause (`make review`, outside CI) | 1 | 1296 s | calibration, a trip search, 2300 clocks with an idle refresh, a second trip search |

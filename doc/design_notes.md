@@ -420,6 +420,21 @@ The stale deck, which stopped at trtol 7, read the reference's code (128,
 reltol 1e-5, 1497 s) at trtol 3 in 313 s and with abstol 1e-11 in 249 s; it
 now runs at trtol 3.
 
+**Solver settings on the extracted netlist.** In the CI run of 8c6b6d5, the
+first with the comparator and pump switches extracted in the column, the
+calibration bench at reltol 1e-4 and trtol 7 stopped with a time step too
+small in slow_cold sample 20 (at 2.86 us, again at a near-balanced compare)
+and settled slow_cold sample 3 at 239 clocks. Rerun from the CI's folders at
+reltol 1e-5, sample 3 settled at 167 clocks with 0.2 mV and sample 20 ran
+through at 167 clocks with 0.4 mV (530 s each), so both are the solver.
+Sample 20 also ran through at reltol 1e-4 with trtol 2 (167 clocks, 0.4 mV,
+261 s) and trtol 1 (301 s), and sample 3 read 167 clocks and 0.4 mV at
+reltol 1e-4 with trtol 2 (275 s). The choice of trtol 7 was made on the schematic
+and does not hold on the extracted netlist; trtol 2, which matched the
+reference exactly on the schematic, is the next setting to check on
+extracted seeds. Until then residual_offset and calibration_settle stand in
+`signoff/pending`.
+
 **Full scale read 251 at fast_hot.** In the CI run, conversion3 at fast_hot
 read 251 for the full-scale level (exactly 0.10 V), 4 LSB early, while
 typical and slow_cold read 255. In a full-scale row GP starts CONV near
