@@ -241,8 +241,8 @@ notes after the first column landed. Figures are from schematic runs with
        against down with VC at 0.35, 0.45 and 0.55 V, at most 1.2):
        1.04, 1.06 and 1.07 at typical, slow_cold and fast_hot with the
        drawn switch block extracted (``signoff run signoff/pump.toml``,
-       CI run of 0443889). Planted fault ``trim_up_as_fine`` must fail
-       it.
+       CI run of 8c6b6d5). Planted fault ``trim_up_as_fine`` must fail
+       it, and does.
    * - R6
      - Under 1000 columns of mirror gates the bias lines take about a
        millisecond to come up, so a calibration started early runs with
@@ -253,10 +253,14 @@ notes after the first column landed. Figures are from schematic runs with
      - Row ``bias_startup`` (bench ``bias_startup``, fine up and down
        currents within 1 % of final after a 1 us supply ramp, at most
        1500 us): 0.83 ms at typical, 1.08 ms at slow_cold, 0.65 ms at
-       fast_hot (CI run of 0443889, schematic).
+       fast_hot (CI run of 8c6b6d5, schematic bias block).
    * - R7
      - Rows sent at the 324-clock pitch lost every second start.
      - serious
      - A row_start on the last CONV clock starts the next row at once.
      - Sequencer bench: six rows at 324 clocks give six conversions of
-       264 clocks, and rows at 323 clocks give three, as documented.
+       264 clocks, and rows at 323 clocks give three, as documented. The
+       bench also checks the sample pulses of each row window. Planted
+       fault ``refresh_one_cycle_short`` (the refresh ends after three
+       cycles) must fail it; a local run on the patched copy read 1118
+       failed checks.

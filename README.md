@@ -26,12 +26,12 @@ The design is described in `doc/datasheet.md`, the review of its plan in
 
 The table below is signoff's `spec/table.md` for the column configuration
 from the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit
-CI2HASH on 2026-12-26, CI2TIME minutes on 8 cores. The column benches
+e060c7a on 2026-12-26, 57 minutes on 8 cores. The column benches
 simulate the comparator and the pump switch block from their extracted
 layouts (Magic, capacitance only) and every other block from its schematic,
 so signoff labels their rows "on the schematic". The model rows come from
-the Python model of the bench model against one transistor calibration at
-each corner. The verdict was SIGNOFF OPEN: residual offset and settling read
+the bench model, which runs the Python model and one transistor calibration
+at each corner. The verdict was SIGNOFF OPEN: residual offset and settling read
 "not measured" because slow_cold sample 20 of 60 stopped with a time step
 too small (the other 59 read at most 0.6 mV, and one settled at 239 clocks,
 which a reltol 1e-5 rerun puts at 167), the model misses its agreement and
@@ -43,31 +43,32 @@ because typical sample 15 lies outside the trip search of plus or minus
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code error at five input levels | at most 1 | 0.6 | LSB | typical | 0.6 | 0.6 | met on the schematic |
-| Column power while converting | at most 60 | 26.25 | uW | typical | 26.25 | 26.25 | met on the schematic |
-| Code error at three input levels, near each end and mid-span | at most 1 | 0.8 | LSB | slow_cold | 0.2 | 0.8 | met on the schematic |
-| Offset drift over a 20 us row | at most 0.5 | 0.3 | mV | fast_hot | 0.3 | 0.3 | met on the schematic |
-| Clock-to-output delay at 2 mV overdrive, 100 MHz clock | at most 2 | 1.3222 | ns | slow_cold | 0.50903 | 1.3222 | met on the schematic |
-| Model against transistors, residual offset after calibration | at most 0.5 |  | mV |  |  |  | not measured |
-| Column fixed-pattern offset sigma over 1000 columns, from the model | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
+| Column power while converting | at most 60 | 48.307 | uW | typical | 48.307 | 48.307 | met on the schematic |
+| Code error at three input levels, near each end and mid-span | at most 1 | 0.2 | LSB | typical | 0.2 | 0.2 | met on the schematic |
+| Offset drift over a 20 us row | at most 0.5 | 0.2 | mV | fast_hot | 0.2 | 0.2 | met on the schematic |
+| Clock-to-output delay at 2 mV overdrive, 100 MHz clock | at most 2 | 1.9877 | ns | slow_cold | 0.67481 | 1.9877 | met on the schematic |
+| Model against transistors, residual offset after calibration | at most 0.5 | 2.6361 | mV | fast_hot | 1.4754 | 2.6361 | missed on the schematic |
+| Column fixed-pattern offset sigma over 1000 columns, from the model | at most 0.25 | 0.12219 | LSB | fast_hot | 0.076711 | 0.12219 | met on the schematic (stretch) |
 | Residual offset after calibration, magnitude, column-referred | at most 1.5 |  | mV |  |  |  | not measured |
 | Calibration settled, clocks after reset | at most 200 |  | clocks |  |  |  | not measured |
-| Offset before calibration, sigma of 20 samples, reported only | no limit | 7.7661 | mV | typical, sigma of 20 samples | 7.7661 | 7.7661 | measured on the schematic (stretch) |
+| Offset before calibration, sigma of 20 samples, reported only | no limit |  | mV |  |  |  | not measured (stretch) |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 | checks | typical | 0 | 0 | met |
 | Sequencer outputs unknown after reset, Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
 | Sequencer routed by the stock OpenROAD flow, violations | at most 0 | 0 | violations | typical | 0 | 0 | met |
-| Sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 2.001 | ns | typical | 2.001 | 2.001 | met |
-| Sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.181 | ns | typical | 0.181 | 0.181 | met |
-| Crossing error of a full-scale row before rounding, magnitude, reltol 1e-5 | at most 1 | 1.2285 | LSB | fast_hot | 0.025007 | 1.2285 | missed on the schematic |
+| Sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 2.029 | ns | typical | 2.029 | 2.029 | met |
+| Sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.184 | ns | typical | 0.184 | 0.184 | met |
+| Crossing error of a full-scale row before rounding, magnitude, reltol 1e-5 | at most 1 | 1.0926 | LSB | fast_hot | 0.02033 | 1.0926 | missed on the schematic |
 | Pump currents within 1 % of final after a 1 us supply ramp, 1000 columns of mirror gates (R6) | at most 1500 | 1080 | us | slow_cold | 648.82 | 1080 | met on the schematic |
-| Pump fine and trim steps, up against down, VC from VBIAS - 0.1 V to VBIAS + 0.1 V (R5) | at most 1.2 | 1.0625 | ratio | fast_hot | 1.0345 | 1.0625 | met on the schematic |
-| Residual offset with 30 mV of column offset injected either way (D6) | at most 1.5 | 1.2 | mV | slow_cold inject=0.03 | 0 | 1.2 | met on the schematic |
+| Pump fine and trim steps, up against down, VC from VBIAS - 0.1 V to VBIAS + 0.1 V (R5) | at most 1.2 | 1.0685 | ratio | fast_hot | 1.0418 | 1.0685 | met on the schematic |
+| Residual offset with 30 mV of column offset injected either way (D6) | at most 1.5 | 1 | mV | slow_cold inject=0.03 | 0.4 | 1 | met on the schematic |
 | Calibration settled with 30 mV of column offset injected either way (D6) | at most 200 | 167 | clocks | slow_cold inject=-0.03 | 167 | 167 | met on the schematic |
-| Mid-span code after a stale crossed decision (D1) | at most 1 |  | LSB |  |  |  | not measured |
+| Mid-span code after a stale crossed decision (D1) | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
 | Codes past full scale, then above the reset level after that 255 row (D3, R1) | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Residual offset after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 1.5 | 0.4 | mV | typical | 0.4 | 0.4 | met on the schematic |
+| Residual offset after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 1.5 | 0.4 | mV | typical | 0.2 | 0.4 | met on the schematic |
 | Calibration settled after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 200 | 167 | clocks | typical | 167 | 167 | met on the schematic |
 | Residual offset after a one-clock reset in the middle of the descent (D4) | at most 1.5 | 0.2 | mV | slow_cold trst_again=6.12e-07 | 0.2 | 0.2 | met on the schematic |
 | Calibration settled after a one-clock reset in the middle of the descent (D4) | at most 200 | 167 | clocks | slow_cold trst_again=6.12e-07 | 167 | 167 | met on the schematic |
+| Residual offset over 1000 columns, 99.9th percentile of the magnitude, decision noise included, from the model (D7) | at most 1.5 | 4.2497 | mV | fast_hot | 2.8516 | 4.2497 | missed on the schematic |
 
 The drawn blocks, from the same run, on their extracted layouts:
 

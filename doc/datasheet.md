@@ -121,7 +121,7 @@ fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches simulate the
 comparator and the pump switch block from their extracted layouts (Magic,
 capacitance only) and the other blocks from their schematics with estimated
 wire loads, and every bias line runs at one column's share of its array
-driver. Model figures come from the bench model. The CI run of CI2HASH,
+driver. Model figures come from the bench model. The CI run of e060c7a,
 which moved the pause case outside CI, read the same figures. The whole row
 table is in the README.
 
@@ -166,7 +166,7 @@ outside CI with `make review`).
 ## Plots
 
 Written by `make plots` (`tools/datasheet_plots.py`) from the outputs of the
-CI run of CI2HASH.
+CI run of e060c7a.
 
 ![Codes against input level](codes.png)
 
@@ -202,7 +202,7 @@ at reltol 1e-5.
 Wall time of each run in the CI run of commit 8c6b6d5, on 8 cores with up to
 8 runs at a time, so each is close to the run's CPU time under that load. That
 whole CI run took 64 minutes (423 CPU minutes) with the pause case in it; the
-CI run of CI2HASH, without it, took CI2TIME minutes.
+CI run of e060c7a, without it, took 57 minutes.
 
 | Bench | Runs | Time of one run | What it simulates |
 | --- | --- | --- | --- |
