@@ -470,6 +470,21 @@ section). The rest, about 1.5 LSB, was the solver at trtol 1 (see the solver
 settings above).
 
 
+**Planted logic fault read as an error.** In the CI run of 8c6b6d5 the
+fault refresh_one_cycle_short (three refresh cycles) was not counted as
+caught: tests/rtl/run.sh exited 1 when the bench counted failed checks, so
+signoff took the run as one that gave no value rather than a row that
+failed. The sequencer bench now calls it with `--figures`, which prints the
+counts and exits 0 unless a bench could not be built or printed no count;
+run alone it still exits 1 on a failed check. A patched copy then read 1118
+failed checks and the row missed.
+
+**Uncalibrated search too narrow on the extracted comparator.** The
+uncalibrated bench searches plus or minus 25 mV. In the CI run of 8c6b6d5,
+typical sample 15 found no trip there, and the other 19 samples have a mean
+of 6.7 mV. The search is to be widened; until then the reported sigma
+(7.0 mV) is of 19 samples.
+
 ## Model
 
 **Model and transistors disagree on the history term.** The first cut of the
