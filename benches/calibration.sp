@@ -33,9 +33,10 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp
 .csparam tconv={trow+60*period}
 .control
 * reltol 1e-4 with ngspice's own trtol, not the 1 that the XSPICE devices
-* force. Against reltol 1e-5 runs this reads the residual offset within one
-* search step on seven seeds, while reltol 1e-3 stopped with a time step too
-* small at a near-balanced compare in some runs, at trtol 1, 2 and 3 alike.
+* force. Against reltol 1e-5 runs on the schematic this reads the residual
+* offset within one search step on seven seeds, while reltol 1e-3 stopped with a
+* time step too small at a near-balanced compare in some runs, at trtol 1, 2 and
+* 3 alike. On the extracted netlist it still stops in about one run of sixty.
 option reltol=1e-4
 set xtrtol=7
 save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Bench model: block runs at signoff's corner, the column model, and one transistor calibration to compare."""
 
-import importlib.util
 import os
 import re
 import resource
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import column_model  # noqa: E402
+import measure  # noqa: E402
 
 BLOCK_DECKS = ("sampler_ratio", "comparator_trip", "comparator_noise", "pump_steps")
 TIMEOUT = 900
@@ -142,9 +142,6 @@ def cpu_seconds():
 # transistor calibration
 
 def measure_calibration(folder):
-    spec = importlib.util.spec_from_file_location("measure", ROOT / "tools" / "measure.py")
-    measure = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(measure)
     try:
         found, reasons = measure.bench_figures("calibration", folder)
     except (measure.MeasureError, OSError, KeyError) as error:
