@@ -8,7 +8,7 @@ CONFIGS := signoff/snipslope.toml signoff/comparator.toml signoff/pump.toml
 
 RTL := rtl/sequencer.sv
 BENCH_TOP := benches/verilog/column_bench.sv
-LAYOUTS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/pump_switches.gds
+LAYOUTS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/pump_switches.gds $(BUILD)/gds/pump_sources.gds $(BUILD)/gds/bias.gds
 
 .PHONY: all cosim layout rules test unit rtl-test signoff demo review plots crossings clean
 
@@ -64,6 +64,8 @@ crossings: all
 plots: layout
 	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/gds/comparator.gds doc/comparator_layout.png
 	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/gds/pump_switches.gds doc/pump_switches_layout.png
+	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/gds/pump_sources.gds doc/pump_sources_layout.png
+	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/gds/bias.gds doc/bias_layout.png
 	python3 tools/datasheet_plots.py $(BUILD)/signoff/snipslope/spec doc
 
 clean:
