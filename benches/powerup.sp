@@ -29,13 +29,15 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp
 .tran 0.5n {trow+140*period}
 .csparam tconv={trow+60*period}
 .control
-* reltol 1e-4 with ngspice's own trtol, not the 1 that the XSPICE devices
-* force. Against reltol 1e-5 runs on the schematic this reads the residual
-* offset within one search step on seven seeds, while reltol 1e-3 stopped with a
-* time step too small at a near-balanced compare in some runs, at trtol 1, 2 and
-* 3 alike. On the extracted netlist it still stops in about one run of sixty.
+* reltol 1e-4 and trtol 2, not the 1 that the XSPICE devices force. On the
+* schematic reltol 1e-4 with trtol 7 read the residual offset within one search
+* step of reltol 1e-5 runs on seven seeds, where reltol 1e-3 stopped with a time
+* step too small at a near-balanced compare in some runs. On the extracted
+* netlist trtol 7 still stopped in one run of sixty and settled one 72 clocks
+* late; both read as the reltol 1e-5 runs with trtol 2 (doc/design_notes.md,
+* "Solver settings on the extracted netlist").
 option reltol=1e-4
-set xtrtol=7
+set xtrtol=2
 save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)
 stop when time > $&tconv when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run

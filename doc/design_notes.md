@@ -248,6 +248,80 @@ wide-space check is shielded, so the wide line's own edge hides the gap. The
 own rule script (`tools/layout_rules.py`, `make rules`) reports it, and the
 fault pump_spines_too_close is aimed at that script.
 
+**Pump sources and bias drawn.** Both blocks are drawn from the pump's unit
+devices, each a single-finger PCell (PMOS 1 um / 4 um, NMOS 0.25 um / 16 um)
+placed source left and drain right, so every leg has the same orientation.
+The units of a column stand on one poly plate, which is contacted in a strip
+at each end, and a dummy closes each column. The dummies have their own
+poly, tied to the rail with their source and drain, because LVS drops a
+dummy only when its drain, gate and source share one net. A dummy on the
+plate would keep its gate on VBP or VBN and count as an extra device.
+Each drain is taken on a Metal2 stub to a Metal3 trunk for its net, and the
+trunks carry the port labels.
+
+In pump_sources the NMOS units form one column of 37, and the PMOS units two
+columns of 18 and 19 that are staggered by half a pitch. The trim unit sits
+on the centroid of both arrays with the four fine units around it. In the
+bias the PMOS line is four columns of 24 units, with the copy units on
+diagonals, one unit in three down each column (64 diode units on VBP, 32
+copy units driving VBN). The NMOS line is a column of 32 units, and the reference and
+divider sit below it on one gate bar. The resistor string stands between
+the two lines, and the two 20 um x 20 um MIM capacitors lie over them.
+
+| Block | Size | Area | DRC | LVS | Wiring |
+| --- | --- | --- | --- | --- | --- |
+| pump_sources | 33.3 um x 31.5 um | 1050 um2 | 0 errors | match | 88 fF |
+| bias | 53.0 um x 37.8 um | 2001 um2 | 0 errors | match | 176 fF |
+
+**Fine trunks loaded by the coarse stubs.** The first pump_sources drawing
+spread the fine units over the arrays, with their centroid on the trim unit.
+The fine trunks then ran 12 um beside the coarse trunks and under about 20
+coarse stubs, which put 3.9 fF between sc and sf and 3.7 fF between yc and
+yf, and the step ratio read 1.105 at fast_hot (`signoff sim` of bench
+pump_steps in run folder `/work/runs/layout/r1`, pump_sources and
+pump_switches extracted, bias schematic). The fine units now
+stand next to the trim unit, so their trunks span only the cluster. The
+fine nodes carry 2.6 fF (sf) and 1.5 fF (yf) of wiring, the trim nodes
+0.55 fF and 0.51 fF, and the ratio reads 1.090 at fast_hot.
+
+**pSD notch between the PMOS columns.** Each PMOS PCell brings its own pSD,
+and two columns 0.6 um apart left a 0.24 um gap between them (pSD.b,
+0.31 um). One pSD shape now covers both columns.
+
+**Resistor blocks too close.** At a 1.2 um pitch the SalBlock and EXTBlock
+shapes of neighbouring rppd strips were 0.3 um apart (Sal.b 0.42 um,
+EXTB.b 0.31 um). The pitch is now 1.4 um.
+
+**Reference gate bar on the active.** The poly bar that joins the
+reference's eight fingers and the divider's gate was first drawn up to the
+active edge between the fingers (Gat.d). It now stops 0.18 um off the
+channel, where the fingers' own poly ends.
+
+**Resistor string joined in the wrong order.** The first drawing put the
+jumpers between the rppd strips on the ends that VDD and NREF also took, so
+LVS found three resistors where the schematic's string is one, and two
+strip ends open. The jumpers now alternate top, bottom, top, which leaves
+VDD and NREF on the bottom ends, next to the PMOS rail and the reference.
+
+**Via off the end of the VBN trunk.** The lower gate strip of the NMOS
+line in the bias lay below the first drain, past the end of its trunk
+(M3.c1). The trunk now runs from strip to strip.
+
+**Pump steps on the extracted blocks.** With pump_switches, pump_sources and
+bias all extracted, the step ratio, up against down for the fine and trim
+steps with VC preset at 0.35, 0.45 and 0.55 V, reads as below (`signoff run
+signoff/pump.toml`, run folder `/work/runs/layout/r3`, extracted layout,
+capacitance only). The worst cases are the fine step at VC = 0.55 V at
+slow_cold and the trim step at VC = 0.35 V at fast_hot.
+
+| Netlists | typical | slow_cold | fast_hot | Limit |
+| --- | --- | --- | --- | --- |
+| pump_switches extracted, the rest schematic (CI run of e060c7a) | 1.04 | 1.06 | 1.07 | 1.2 |
+| pump_switches, pump_sources and bias extracted | 1.06 | 1.09 | 1.09 | 1.2 |
+
+The row pump:spec:pump_step_ratio in `signoff/pending` must now be removed,
+because signoff fails a pending row under which nothing fails.
+
 ## Logic and benches
 
 **SAMPLE dropped at clock 1 after reset.** The sequencer's output decode left
@@ -430,10 +504,21 @@ through at 167 clocks with 0.4 mV (530 s each), so both are the solver.
 Sample 20 also ran through at reltol 1e-4 with trtol 2 (167 clocks, 0.4 mV,
 261 s) and trtol 1 (301 s), and sample 3 read 167 clocks and 0.4 mV at
 reltol 1e-4 with trtol 2 (275 s). The choice of trtol 7 was made on the schematic
-and does not hold on the extracted netlist; trtol 2, which matched the
-reference exactly on the schematic, is the next setting to check on
-extracted seeds. Until then residual_offset and calibration_settle stand in
-`signoff/pending`.
+and does not hold on the extracted netlist.
+
+| Extracted, slow_cold | reltol 1e-5, trtol 1 | 1e-4, trtol 7 (CI) | 1e-4, trtol 2 | 1e-4, trtol 1 |
+| --- | --- | --- | --- | --- |
+| sample 3 | 167, 0.2 mV | 239, 0.4 mV | 167, 0.4 mV | |
+| sample 20 | 167, 0.4 mV | stopped | 167, 0.4 mV | 167, 0.4 mV |
+| CPU | 530 s | 175 s | 261 to 275 s | 301 s |
+
+The calibration and powerup benches now run at reltol 1e-4 with trtol 2
+(`set xtrtol=2`). With it the calibration bench settled all 60 runs at 167
+clocks, with residual offsets of 0.2 to 0.4 mV at typical and slow_cold and
+-0.2 to 0.4 mV at fast_hot (`signoff sim` of the 20 samples at each corner
+on the extracted comparator and pump switches, 240 to 350 s a run on a
+loaded machine). The setting costs about 80 s a run more than trtol 7, about
+80 CPU minutes over the 60 runs of CI.
 
 **Full scale read 251 at fast_hot.** In the CI run, conversion3 at fast_hot
 read 251 for the full-scale level (exactly 0.10 V), 4 LSB early, while
@@ -482,8 +567,11 @@ failed checks and the row missed.
 **Uncalibrated search too narrow on the extracted comparator.** The
 uncalibrated bench searches plus or minus 25 mV. In the CI run of 8c6b6d5,
 typical sample 15 found no trip there, and the other 19 samples have a mean
-of 6.7 mV. The search is to be widened; until then the reported sigma
-(7.0 mV) is of 19 samples.
+of 6.7 mV. The search now steps 1 mV a clock from 50 mV below, which covers
+-49 mV to +59 mV in the same number of clocks. Rerun at typical on the
+extracted comparator (`signoff sim` of the uncalibrated bench, 20 samples),
+every sample found its trip: -13 mV to +31 mV, sigma 8.97 mV, sample 15 at
+the +31 mV end.
 
 ## Model
 
@@ -501,13 +589,142 @@ logic instead of a kit buffer gave the same term (3.44 against 5.18 mV at
 typical). The deck holds one level on all eight compares, while the column's
 trip search rises through the trip, and the precharge of the latch sources
 (see the Layout section) came after these runs, so both are to be checked
-first. model_agreement and the model's D7 row stand in `signoff/pending`.
+first.
+
+The deck now finds the crossing compare as a conversion makes it: seven
+compares on consecutive clocks at a level 5 mV lower, which decide low, then
+the eighth at the search level. That alone cut the slow_cold term from 2.37
+to 1.04 mV. The rest came from the deck's VC source: through 100 kohm the
+kick that each compare leaves on VC decayed between compares, where the
+column's hold floats. Through 10 Mohm (tau 10 us) the term reads 0.24 mV at
+slow_cold, as `benches/blocks/comparator_trips.sp` does with its floating
+hold (0.25 mV), and 0.21 mV with 1 Gohm. With the comparator and pump
+switches extracted, `signoff sim` of the model bench then read model errors
+of 0.12, 0.10 and 0.25 mV at typical, slow_cold and fast_hot (history terms
+0.36, 0.24 and 0.51 mV; transistor residuals 0.4, 0.2 and 0.2 mV), so
+model_agreement is met. The D7 row reads 1.22, 0.90 and 1.76 mV and misses at
+fast_hot, where the decision noise (1.27 mV at the column) is five times the
+trim step. Run on the same block figures, the model reads 1.65 mV with the
+trim steps halved, 2.14 mV with them quartered (the dither has too few
+cycles to converge), 1.41 mV with 0.7 times the noise and 1.35 mV with no
+history term.
 
 **Decision noise estimate.** The comparator's .noise, integrated from the
 row rate to half the inverse of the time the first stage takes to bring DIP
 halfway, gives 0.55 mV at the gate at typical (1.16 mV at the column), about
 twice the plan's 0.3 mV. It is an estimate: ngspice has no periodic noise
 analysis and its devices are silent in transient.
+
+**Array effects that a bench column cannot show.** Every column bench hangs
+one column on its own share of each shared line (20 kohm of a 20 ohm VBIAS
+driver and 1 kohm of a 1 ohm ramp driver, for 1000 columns). That gives the
+array's load as long as every column does the same thing, but in a
+conversion the columns that cross at one clock kick the ramp and VBIAS lines
+differently from those that do not, and a column that crosses a clock later
+sees what is left of that kick. The block deck `benches/model/array_kick.sp`
+measures it with the sampler and comparator at the corner. Two columns sit
+on their own shares of the same drivers, one with its column stepped 30 mV
+up after the sample and one 30 mV down, so that one decides high and the
+other low, and both compare on every clock. The difference of their lines
+at the next compare is the kick of one deciding column, high less low. A
+third column, not clocked, gets a 10 mV step on its VBIAS share after its
+sample, which gives its pickup through the open switches on GP - GN and on
+the compensation reference. Each column's share carries the
+array's mean kick, so a share s of the array deciding high moves the whole
+line by s times that kick. The model (`kick_error`) refers this to the input
+of a column that compares one clock later. The ramp's kick has died out in
+its 1 ns time constant by then. Most of what is left follows the input level
+rather than the decision (at typical, 0.09, 0.21 and 0.33 uV at the next
+compare for steps of 10, 30 and 50 mV, in runs of the deck by hand), so the
+ramp figure is an upper bound for columns that cross one LSB apart. VBIAS
+does carry a decision-dependent kick, 0.1 mV at the next compare and half of
+that a clock later whatever the step, but with its switches open a column
+picks up only about 0.1 % of it. So half of the array crossing one clock
+earlier moves a later column by well under 1 uV, far below an LSB.
+
+**Reset released before the bias lines are up.** The block deck
+`benches/model/bias_settling.sp` is the bias_startup bench with every pump
+leg drawing into a drain at its operating level (bias_startup holds the
+trim legs at zero drain voltage and reads the fine leg only). It prints each
+leg's current as a fraction of its value at 3 ms, at 15 times from 20 us to
+3 ms after the start of a 1 us supply ramp. The model scales every up and
+down step of a calibration by its leg's fraction at the time of that cycle,
+for rst_n released a given time after the supply. The up currents (VBP)
+arrive first and the down currents (VBN) much later, so an early release
+runs the descent with full up steps and weak down steps, and VC ends tens of
+mV off. At the datasheet's 1.5 ms the residual is within 0.03 mV of the
+settled one at every corner.
+
+**Refresh with a moving input.** The model calibrates the nominal column,
+runs still idle refreshes until its dither repeats, then one idle refresh
+whose input moves by dv (column-referred) between each sample and its
+compare, then still refreshes until the trip is back within one trim step.
+Each of the four trim decisions follows the input, so one refresh moves the
+trip by at most four trim steps whatever dv is, and 1 LSB already reaches
+that. The next row's own refresh, with the input still in its sample
+window, brings it back.
+
+Figures from `signoff sim signoff/snipslope.toml model` at each corner (model,
+fed by block runs on the extracted comparator and the schematic sampler,
+pump and bias), on the uncommitted working tree after cf09edd as it stood
+when this note was written:
+
+| Figure | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Ramp kick of one deciding column, peak (ramp_kick_peak_mv) | -180 uV | -155 uV | -150 uV |
+| Ramp kick at the next compare (ramp_kick_next_uv) | 0.21 uV | 0.22 uV | 0.24 uV |
+| VBIAS kick of one deciding column, peak (vbias_kick_peak_uv) | 155 uV | 125 uV | 190 uV |
+| VBIAS kick at the next compare (vbias_kick_next_uv) | 99 uV | 91 uV | 110 uV |
+| Pickup of VBIAS on GP - GN, switches open (vbias_to_gates) | 0.11 % | 0.08 % | 0.14 % |
+| Pickup of VBIAS on the compensation reference (vbias_to_vref) | 0.019 % | 0.017 % | 0.017 % |
+| Error of a column one clock after half the array crossed (kick_error_half_array_uv) | 0.21 uV (7e-5 LSB) | 0.18 uV (6e-5 LSB) | 0.28 uV (9e-5 LSB) |
+| Fine up and down current at 1.5 ms (release_1500us_fine_up_fraction, _down_) | 1.000, 1.000 | 1.000, 0.9995 | 1.000, 1.000 |
+| Nominal residual, settled bias (model_residual_mv) | 0.28 mV | 0.30 mV | 0.45 mV |
+| Nominal residual, release at 1.5 ms (release_1500us_residual_mv) | 0.28 mV | 0.28 mV | 0.45 mV |
+| 99.9th percentile, settled and release at 1.5 ms | 1.22, 1.22 mV | 0.90, 0.87 mV | 1.76, 1.76 mV |
+| Fine up and down current at 0.2 ms | 0.997, 0.117 | 0.937, 0.001 | 1.000, 0.504 |
+| Nominal residual, release at 0.2 ms (release_200us_residual_mv) | -42.9 mV | -33.1 mV | -22.6 mV |
+| 99.9th percentile, release at 0.2 ms (release_200us_residual_p999_mv) | 48.9 mV | 37.4 mV | 29.1 mV |
+| Trip shift after one refresh with the input moving 1 LSB or 10 LSB (refresh_moving_1lsb_shift_mv) | 0.47 mV | 0.30 mV | 0.40 mV |
+| Next row after its own refresh (refresh_moving_1lsb_next_row_mv) | 0.00 mV | -0.02 mV | 0.15 mV |
+| Still refreshes to come back within one trim step | 1 | 1 | 1 |
+| CPU of array_kick, bias_settling | 12 s, 0.7 s | 12 s, 0.6 s | 12 s, 0.6 s |
+
+The history term, and so the nominal residual and the 99.9th percentile,
+comes from the version of `benches/model/comparator_trip.sp` in that working
+tree, which was being revised, not from the one of cf09edd.
+
+**Block runs judged by the bench's own terms.** The bench used to search
+every ngspice log for error messages. It now fails a block run on ngspice's
+exit status and on any figure that the deck must print
+(`column_model.BLOCK_FIGURES`) being absent or not a number, and fails the
+transistor calibration on its exit status and on its measurement. Note that
+an error inside a .control section leaves the exit status at 0 (an
+undefined vector prints `x = ` and ngspice carries on), so a deck must turn
+its own failures into a missing or garbled figure. array_kick prints a word
+in place of its figures when the transient stopped early or either column
+decided the wrong way (checked with the two columns' steps swapped), and
+bias_settling does the same for a stopped transient.
+
+**Kick deck undecided with a small CS.** With the columns stepped 10 mV, a
+copy of the typical netlist with CS at a quarter of its size (as a planted
+fault draws it) left the high column deciding low, because the step reached
+GP through a divider of about 0.18 and no longer cleared the comparator's
+systematic trip. The deck printed `ramp_kick_next_uv = undecided` and the
+bench would have stopped before the model. The steps are now 30 mV, with
+which the same copy decides as intended.
+
+**Peak kick read as a garbled figure.** The first array_kick deck took its
+peaks with `meas tran ... max`, which logs `ramp_top = 2.47e-05 at=
+7.55e-08`, and the figure reader rejected the line as not a number. The
+peaks are now taken with vecmax and vecmin of a windowed vector, and every
+remaining meas is a find at a set time.
+
+**Leakage read as a negative current.** The first slow_cold run of the bench
+stopped at the model's range check on the settled fractions. At 20 us the
+fine up current read -5.4e-5 of its final value, a few pA of leakage while
+VBP is still near VDD. The check now accepts down to -0.01, and the model
+floors each fraction at zero, since leakage never turns a step around.
 
 ## Corners
 
