@@ -14,7 +14,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 import column_model  # noqa: E402
 import measure  # noqa: E402
 
-BLOCK_DECKS = ("sampler_ratio", "comparator_trip", "comparator_noise", "pump_steps")
+BLOCK_DECKS = ("sampler_ratio", "comparator_trip", "comparator_noise", "pump_steps", "array_kick", "bias_settling",
+               "gate_leakage")
+ARRAY_DECKS = ("array_kick", "bias_settling", "gate_leakage")
 TIMEOUT = 900
 OFFSETS_FILE = "column_offsets.csv"
 
@@ -32,12 +34,6 @@ let time_trace = time[0,$points]
 setscale time_trace
 wrdata vc_trace.txt vc_trace
 """
-
-LOG_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|"
-                       r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
-                       r"Message: .*(failed to|cannot open|mismatched)|measure .* failed!|no such variable|no such vector",
-                       re.M)
-
 
 class BenchError(Exception):
     pass
@@ -108,19 +104,39 @@ def calibration_deck(target, header, netlist):
     Path(target).write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
 
 
-def run_ngspice(deck, log):
-    """ngspice -b on one deck in its folder; any error in its log fails the bench."""
+def start_ngspice(deck, log):
+    """ngspice -b on one deck in its folder, started in the background."""
     with open(log, "w") as output:
+        return subprocess.Popen(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent, stdout=output,
+                                stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(process, deck, log, names=()):
+    """Waits for a run, which must exit with status 0 and print every figure in `names`."""
+    try:
+        status = process.wait(timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise BenchError(f"{deck}: no result within {TIMEOUT} s") from None
+    if status != 0:
+        raise BenchError(f"{deck}: ngspice exit status {status} (see {log})")
+    if names:
         try:
-            result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck}: no result within {TIMEOUT} s") from None
-    text = Path(log).read_text(errors="replace")
-    found = LOG_ERROR.search(text)
-    if result.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit status {result.returncode}"
-        raise BenchError(f"{deck}: {reason} (see {log})")
+            column_model.read_figures(log, names)
+        except column_model.ModelError as error:
+            raise BenchError(f"{deck}: {error}") from None
+
+
+def run_ngspice(deck, log, names=()):
+    finish_ngspice(start_ngspice(deck, log), deck, log, names)
+
+
+def line_shares():
+    """The kick deck's line resistances, one column's share of each array driver."""
+    ramp = column_model.share_resistance(column_model.RAMP_DRIVER)
+    vbias = column_model.share_resistance(column_model.VBIAS_DRIVER)
+    return [(".param ramp_r=1k vbias_r=20k", f".param ramp_r={ramp:g} vbias_r={vbias:g}")]
 
 
 def write_offsets(parameters, path):
@@ -154,45 +170,60 @@ def measure_calibration(folder):
 
 
 def main():
+    calibration_run = None
     try:
         folder, header, netlist = environment()
         header_text = header.read_text()
 
+        # transistor calibration, in the background
+        # It takes about as long as all the block runs, so the two run side by side.
+        calibration = folder / "calibration"
+        calibration.mkdir(exist_ok=True)
+        calibration_deck(calibration / "run.sp", header, netlist)
+        calibration_run = start_ngspice(calibration / "run.sp", calibration / "run.log")
+
         # block runs
+        deck_cpu = {}
         for name in BLOCK_DECKS:
             deck = folder / f"{name}.sp"
-            write_deck(ROOT / "benches" / "model" / f"{name}.sp", deck, header, netlist)
-            run_ngspice(deck, folder / f"{name}.log")
+            write_deck(ROOT / "benches" / "model" / f"{name}.sp", deck, header, netlist,
+                       line_shares() if name == "array_kick" else ())
+            start = cpu_seconds()
+            run_ngspice(deck, folder / f"{name}.log", column_model.BLOCK_FIGURES[name])
+            deck_cpu[name] = cpu_seconds() - start
         for seed in column_model.MISMATCH_SEEDS:
             sample_header = folder / f"header_seed{seed}.spice"
             sample_header.write_text(mismatch_header(header_text, seed))
             deck = folder / f"comparator_seed{seed}.sp"
             write_deck(ROOT / "benches" / "model" / "comparator_trip.sp", deck, sample_header, netlist,
                        [(".param sweep=1", ".param sweep=0")])
-            run_ngspice(deck, folder / f"comparator_seed{seed}.log")
+            run_ngspice(deck, folder / f"comparator_seed{seed}.log", column_model.SEED_NAMES)
         blocks_cpu = cpu_seconds()
 
-        # transistor calibration
-        calibration = folder / "calibration"
-        calibration.mkdir(exist_ok=True)
-        calibration_deck(calibration / "run.sp", header, netlist)
-        run_ngspice(calibration / "run.sp", calibration / "run.log")
+        finish_ngspice(calibration_run, calibration / "run.sp", calibration / "run.log")
         transistor = measure_calibration(calibration)
         calibration_cpu = cpu_seconds() - blocks_cpu
 
         # model
         parameters = column_model.parameters_from_runs(folder)
+        column_model.read_array_runs(folder, parameters)
         found = column_model.figures(parameters)
         write_offsets(parameters, folder / OFFSETS_FILE)
     except (BenchError, column_model.ModelError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        if calibration_run is not None and calibration_run.poll() is None:
+            calibration_run.kill()
+            calibration_run.wait()
 
     found["transistor_residual_mv"] = transistor["residual_signed_mv"]
     if "settle_clocks" in transistor:
         found["transistor_settle_clocks"] = transistor["settle_clocks"]
     found["model_error_mv"] = abs(found["model_residual_mv"] - transistor["residual_signed_mv"])
     found["cpu_blocks_s"] = blocks_cpu
+    for name in ARRAY_DECKS:
+        found[f"cpu_{name}_s"] = deck_cpu[name]
     found["cpu_calibration_s"] = calibration_cpu
     for note in parameters.notes:
         print(f"note: {note}")

@@ -1,4 +1,4 @@
-* model block run: comparator trip against VC, one compare after a sample and compares on every clock
+* model block run: comparator trip against VC, one compare after a sample, and the crossing compare of a conversion
 
 .param period=10n ramp_r=1k col_r=5k
 .param sweep=1
@@ -13,16 +13,21 @@ xcvbias vbias 0 cap_cmim w=20u l=20u
 
 * ramp and column lines
 * The ramp steps half a nanosecond after SAMPLE falls, as the injected offset of the calibration bench.
-vramp ramp_src 0 pulse(0.1 0.1 25.5n 100p 100p 1u 2u)
+vramp ramp_mid 0 pulse(0.1 0.1 25.5n 100p 100p 1u 2u)
+* the lower level before the crossing compare of pattern 2
+vhist ramp_src ramp_mid pwl(0 0 1 0)
 rramp ramp_src ramp {ramp_r}
 cramp ramp 0 1p
 vcol col_src 0 0.9
 rcol col_src col {col_r}
 ccol col 0 1p
 
-* VC on the hold capacitor, set through 100 kohm so that a compare sees the capacitor alone
+* VC on the hold capacitor
+* It is set through 10 Mohm, so that each compare's kick stays on VC as on the
+* column's floating hold. Through 100 kohm the kicks decayed between compares
+* and the crossing compare read 1 mV later than the column does.
 vvc vc_src 0 0.45
-rvc vc_src vc 100k
+rvc vc_src vc 10meg
 xhold vc 0 cap_cmim w=25.82u l=25.82u
 
 * comparator clock, SAMPLE and the decision clear through kit buffers
@@ -54,7 +59,13 @@ let compares = 8
 
 * trip by bisection of the ramp step, for each pattern and VC
 * A run with sweep = 0 finds one trip only, for a mismatch sample.
-* Pattern 1 is one compare after a sample, pattern 2 compares on every clock.
+* Pattern 1 is one compare after a sample. Pattern 2 is the crossing compare of
+* a conversion: the eighth compare on consecutive clocks, after seven that see
+* the level 5 mV lower and decide low, as the compares before a crossing do. The
+* level steps up on the falling clock edge before the eighth compare, and a
+* search level at which an earlier compare decides high counts as above the trip.
+* A stopped transient prints a word in place of the trip, so the figure fails to read.
+set stopped = 0
 if sweep > 0
   set patterns = ( 1 2 )
 else
@@ -71,7 +82,7 @@ foreach pattern $patterns
     let clock_amplitude = supply
     alter @vclk[pulse] = [ 0 $&clock_amplitude 30n 50p 50p 4.95n 1u ]
   else
-    set pattern_name = every
+    set pattern_name = run
     set vc_list = ( 450 )
     let tlast = 30n + (compares - 1) * 10n
     let clock_amplitude = supply
@@ -89,8 +100,22 @@ foreach pattern $patterns
       let s = (lo + hi) / 2
       let v2 = 0.1 + s
       alter @vramp[pulse] = [ 0.1 $&v2 25.5n 100p 100p 1u 2u ]
+      if $pattern = 2
+        let t_step = tlast - 5n
+        let t_step_end = t_step + 0.1n
+        alter @vhist[pwl] = [ 0 0 25.5n 0 25.6n -5m $&t_step -5m $&t_step_end 0 ]
+      end
       tran 100p $&tstop
+      let last = time[length(time) - 1]
+      if last < tstop - 0.1n
+        set stopped = 1
+      end
       meas tran decision find v(dec) at=$&tstop
+      let t_before = tlast - 1n
+      meas tran decision_before find v(dec) at=$&t_before
+      if $pattern = 2 and decision_before > supply / 2
+        let decision = supply
+      end
       meas tran ramp_open find v(ramp) at=25n
       meas tran ramp_compare find v(ramp) at=$&tlast
       let seen = ramp_compare - ramp_open
@@ -104,7 +129,11 @@ foreach pattern $patterns
       destroy all
     end
     let trip_mv = 500 * (step_lo + step_hi)
-    echo "trip_{$pattern_name}_vc{$vc_value}_mv = $&trip_mv"
+    if $stopped = 1
+      echo "trip_{$pattern_name}_vc{$vc_value}_mv = stopped"
+    else
+      echo "trip_{$pattern_name}_vc{$vc_value}_mv = $&trip_mv"
+    end
   end
 end
 .endc

@@ -690,9 +690,28 @@ when this note was written:
 | Still refreshes to come back within one trim step | 1 | 1 | 1 |
 | CPU of array_kick, bias_settling | 12 s, 0.7 s | 12 s, 0.6 s | 12 s, 0.6 s |
 
-The history term, and so the nominal residual and the 99.9th percentile,
-comes from the version of `benches/model/comparator_trip.sp` in that working
-tree, which was being revised, not from the one of cf09edd.
+These runs were made while `benches/model/comparator_trip.sp` was being
+revised, so their history term, nominal residual and 99.9th percentile are
+not those of the final deck (see above for those).
+
+**Crossing drift of the held gates.** The full-scale row misses by gate
+leakage into GP while it sits low (see the Corners section), and the model
+had no such term, so its transfer was straight. The block run
+`benches/model/gate_leakage.sp` holds GP at twelve levels from 50 to 450 mV
+and GN at VBIAS, with SAMPLE low, and reads both gates' currents at an
+operating point with the comparator clock low and high (the conversion spends
+half its time in each), and the gates' capacitance with the lines held, from
+an AC current at 1 MHz. At fast_hot GP takes 1.32 nA at 50 mV and 109 pA at
+VBIAS, where GN takes the same 109 pA, on 294 fF. The model integrates
+d(GP - GN)/dt from the row's last sample, over the clock before the column
+moves, the 17 clocks at the signal before CONV and the ramp's rise to the
+crossing. An operating point keeps none of a transient's charge error and
+takes 2 s. On the first runs (typical and fast_hot block figures by hand) it
+gives 0.16 and 1.28 LSB early for a full-scale row, where the fullscale bench
+at reltol 1e-5 reads 0.16 and 1.09 LSB; the model has only the leakage, and
+linear interpolation over the steep low end reads high. The model now prints
+`fullscale_drift_lsb`, `midspan_drift_lsb` and the INL and DNL of its
+1024-level transfer with the drift and the hold's droop.
 
 **Block runs judged by the bench's own terms.** The bench used to search
 every ngspice log for error messages. It now fails a block run on ngspice's
