@@ -21,13 +21,10 @@ and takes the other extreme of the supply or of the passives.
 ## Netlists
 
 The comparator and pump switch benches run on the extracted layouts of those
-two blocks (Magic, capacitance only), as in their own configurations. The
-sampler, bias, pump sources and kit buffers of these benches are schematics,
-so signoff labels their rows "on the schematic". The column benches now run
-on the extracted comparator and pump switches too, as the signed-off column
-does. The run recorded below predates that: it ran the column benches with
-`--schematic`, on the schematics of the drawn leaves with estimated wire
-loads.
+two blocks (Magic, capacitance only), as in their own configurations, and so
+do the column benches, as the signed-off column does. The sampler, bias, pump
+sources and kit buffers are schematics, so signoff labels every row "on the
+schematic".
 
 signoff refuses a configuration of kind analog whose corners include no
 typical one, so `signoff/crossings.toml` is of kind models with
@@ -39,49 +36,45 @@ configurations, so this does not move the figures.
 
 ## Results
 
-One run of `make crossings` on the comparator, sequencer and benches of
-commit 5f266be (before the latch-source precharge, the sampling rhythm of the
-row window and the calibration benches' reltol 1e-4), with gear
-integration at reltol 1e-3 (the full-scale deck sets 1e-5). The calibration
-runs keep the truncation tolerance of 1 that the XSPICE devices force. They
-use nominal devices, one run a corner, and the residual offset comes in steps
-of 0.2 mV from the trip search. The figures are those of
-`spec/values.csv` in the two run folders.
+One run of `make crossings` on the cells and benches of commit a3f9bfc
+(extracted comparator and pump switches, the latch-source precharge, the
+row window's sampling rhythm, calibration at reltol 1e-4 with trtol 2), with
+gear integration at reltol 1e-3 elsewhere (the full-scale deck sets 1e-5).
+The calibration runs use nominal devices, one run a corner, and the residual
+offset comes in steps of 0.2 mV from the trip search. The figures are those
+of `spec/values.csv` in the two run folders. Every row is met.
 
 | Bench | Row | Netlist | slow_cold_high | fast_hot_low | slow_cold_bcs | fast_hot_wcs | Limit | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| comparator_delay | comparator_delay | extracted comparator | 0.954 ns | 1.000 ns | 1.863 ns | 0.668 ns | 2 ns | met |
+| comparator_delay | comparator_delay | extracted comparator | 0.842 ns | 0.873 ns | 1.731 ns | 0.573 ns | 2 ns | met |
 | pump_steps | pump_step_ratio | extracted pump switches | 1.108 | 1.092 | 1.080 | 1.080 | 1.2 | met |
 | bias_startup | bias_startup | schematic | 898 us | 721 us | 982 us | 693 us | 1500 us | met |
-| fullscale | fullscale_error | schematic | 0.082 LSB | 0.785 LSB | 0.029 LSB | 1.057 LSB | 1 LSB | missed |
-| calibration | residual_offset | schematic | 0.4 mV | 0.2 mV | 0.4 mV | 0.4 mV | 1.5 mV | met |
-| calibration | calibration_settle | schematic | 167 clocks | 167 clocks | 167 clocks | 167 clocks | 200 clocks | met |
-| delay | clock_to_output | schematic | 0.699 ns | 0.759 ns | 1.319 ns | 0.509 ns | 2 ns | met |
+| fullscale | fullscale_error | extracted column | 0.059 LSB | 0.690 LSB | 0.023 LSB | 0.949 LSB | 1 LSB | met |
+| calibration | residual_offset | extracted column | 0.4 mV | 0.2 mV | 0.4 mV | 0.2 mV | 1.5 mV | met |
+| calibration | calibration_settle | extracted column | 167 clocks | 167 clocks | 167 clocks | 167 clocks | 200 clocks | met |
+| delay | clock_to_output | extracted column | 0.980 ns | 1.018 ns | 1.976 ns | 0.678 ns | 2 ns | met |
 
-## Failures
+The closest passes are the column's clock-to-output at slow_cold_bcs, 24 ps
+under 2 ns, and the full-scale row at fast_hot_wcs, 0.05 LSB under 1 LSB.
+The full-scale row still misses at the signed-off fast_hot corner (1.09 LSB,
+`signoff/pending`).
 
-The full-scale row of the sampler, comparator and logic misses at
-fast_hot_wcs. Row fullscale_error reads 1.057 LSB there against 1 LSB, which
-is 0.057 LSB over. The error is positive, so the crossing comes early. The
-same row misses at the signed-off fast_hot corner as well (1.23 LSB in
-`doc/datasheet.md`), while fast_hot_low at 1.08 V reads 0.785 LSB.
-
-The closest pass is the comparator alone at slow_cold_bcs, 1.863 ns against
-2 ns.
+An earlier run, on commit 5f266be with the column benches on schematics and
+calibration at trtol 1, missed the full-scale row at fast_hot_wcs
+(1.057 LSB); every other row was met there too.
 
 ## CPU time
 
-Each run is one single-threaded ngspice process. Its CPU time was read from
-/proc once a second, so a figure may be up to 1 s low. The bias runs ended
-between two readings and were timed again alone with `/usr/bin/time`. The
-whole target took 43.3 CPU minutes (2598 s) and 21 min 50 s of wall time on a
-shared machine with 8 cores.
+Each run is one single-threaded ngspice process. The times below are the
+wall times of each run folder on a machine shared with other simulations,
+so they are upper bounds of the CPU time. The whole target took about 21
+minutes of wall time with two runs at a time.
 
 | Bench | slow_cold_high | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
 | --- | --- | --- | --- | --- |
-| comparator_delay | 42 s | 42 s | 41 s | 40 s |
-| pump_steps | 34 s | 34 s | 33 s | 34 s |
-| bias_startup | 0.5 s | 0.5 s | 0.5 s | 0.5 s |
-| fullscale | 291 s | 249 s | 278 s | 260 s |
-| calibration | 127 s | 116 s | 123 s | 119 s |
-| delay | 188 s | 170 s | 182 s | 174 s |
+| comparator_delay | 46 s | 45 s | 48 s | 46 s |
+| pump_steps | 36 s | 37 s | 36 s | 37 s |
+| bias_startup | 1 s | 1 s | 1 s | 1 s |
+| fullscale | 368 s | 331 s | 376 s | 338 s |
+| calibration | 263 s | 239 s | 264 s | 242 s |
+| delay | 259 s | 235 s | 268 s | 251 s |
