@@ -38,8 +38,17 @@ unit:
 rtl-test:
 	bash tests/rtl/run.sh $(BUILD)/rtl
 
+# The three configurations run at once, because the drawn blocks' runs are short and
+# would otherwise wait for the column's; each one's report is printed when all are done.
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p $(BUILD)/logs
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; echo; done; \
+	exit $$status
 
 test: all unit rules signoff
 

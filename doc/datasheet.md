@@ -93,6 +93,16 @@ high and two low, in the rhythm of the refresh cycles.
 | count_latch | `cells/count_latch.sp` | one static D latch, placed eight times |
 | bias | `cells/bias.sp` | rppd reference (about 65 kohm) into an NMOS diode, divided to IP and mirrored to VBN and VBP, shared by the array |
 
+Four blocks are drawn by KLayout scripts in `layout/` from the kit's PCells,
+with their own wiring: the comparator with its compensation pair and
+reference hold (618 um2), the pump switches with the hold capacitor
+(777 um2), the pump sources (1050 um2) and the bias block (2001 um2). Each
+passes the kit's DRC and matches its schematic in LVS. The column benches
+simulate the comparator and the pump switches from their extracted layouts
+and the pump sources and bias from their schematics; the pump's
+configuration (`signoff/pump.toml`) simulates all three pump blocks
+extracted.
+
 The comparator decides on the rising edge of its gated clock. Each gate
 carries a copy of its input device that is inverted while the clock is low,
 so the channel charge that the input pair takes at the clock edge is swapped
@@ -180,6 +190,10 @@ CI run of e060c7a.
 
 ![Pump switch block layout](pump_switches_layout.png)
 
+![Pump source layout](pump_sources_layout.png)
+
+![Bias block layout](bias_layout.png)
+
 ## Simulation
 
 The benches run the sequencer in Icarus through d_cosim and drive every
@@ -191,11 +205,11 @@ The XSPICE devices force ngspice's truncation tolerance to 1. The
 conversion benches set it back to 7 (`set xtrtol=7`), which read a
 reference run's full-scale code (reltol 1e-5) in 60 % of the time, and the
 stale deck sets 3, which reads its reference's code. The calibration and
-powerup benches run at reltol 1e-4 with trtol 7, which read the residual
-offset of seven reference runs (reltol 1e-5) within one search step and ran
-through the near-balanced compares at which reltol 1e-3 stopped in some runs
-(`doc/design_notes.md`). The full-scale bench has no XSPICE device and runs
-at reltol 1e-5.
+powerup benches run at reltol 1e-4 with trtol 2. On the extracted netlist
+trtol 7 stopped in one run of sixty and settled another 72 clocks late, where
+reltol 1e-5 reference runs of both read 167 clocks and 0.2 to 0.4 mV, as
+trtol 2 does (`doc/design_notes.md`). The full-scale bench has no XSPICE
+device and runs at reltol 1e-5.
 
 ## Bench CPU time
 

@@ -711,7 +711,16 @@ gives 0.16 and 1.28 LSB early for a full-scale row, where the fullscale bench
 at reltol 1e-5 reads 0.16 and 1.09 LSB; the model has only the leakage, and
 linear interpolation over the steep low end reads high. The model now prints
 `fullscale_drift_lsb`, `midspan_drift_lsb` and the INL and DNL of its
-1024-level transfer with the drift and the hold's droop.
+transfer (code transitions with the drift and the hold's droop).
+
+The same deck with GP's sampling switch left out (fast_hot, by hand) reads
+470 pA into GP at 50 mV instead of 1323 pA, so the switch's subthreshold
+current from VBIAS, with 0.4 V across it and its gate at 0 V, is about two
+thirds of the leakage at the bottom of a bright row, and the model's
+full-scale drift falls from 1.28 to 0.94 LSB without it. The rest is gate
+tunnelling of the input device and its balance copy. A longer switch would
+leak less but raises its threshold and slows GP's settling (3.6 ns against
+the 4.5 ns budget at slow_cold today). No change has been tried.
 
 **Block runs judged by the bench's own terms.** The bench used to search
 every ngspice log for error messages. It now fails a block run on ngspice's
