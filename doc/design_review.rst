@@ -35,8 +35,8 @@ First review
        40f9f27, gear integration; 128 with trapezoidal integration). In
        the CI run of 0443889 the deck stopped with a time step too small
        at 3.83 us. It now runs at trtol 3, which reads the reltol 1e-5
-       run's code, and reads 128 on the extracted comparator (CI run of
-       8c6b6d5).
+       run's code, and reads 128 on the extracted comparator (CI runs of
+       8c6b6d5 and cb965bd).
    * - D2
      - Refresh ran while the ramp and column were still returning, moving
        VC 1.2 mV per bright row, with a 13 ns switch time constant.
@@ -58,7 +58,7 @@ First review
      - conversion3 has its top level at exactly 0.10 V (must read 255).
        Bench ``range`` at every corner: a row past full scale reads 255,
        then a row 10 mV above the reset level reads 0. In the CI run of
-       8c6b6d5 (extracted comparator and pump switches) conversion3 read
+       cb965bd (extracted comparator and pump switches) conversion3 read
        255, 128 and 3 at every corner, and range read 255 and then 0 at
        every corner. The full-scale row's error before rounding (bench
        ``fullscale``, reltol 1e-5) is 0.16, 0.02 and 1.09 LSB, so row
@@ -73,7 +73,7 @@ First review
        ``powerup`` (typical and slow_cold): .ic VC = 0, GP = 0.45 V,
        GN = 0 and a one-clock reset; bench ``powerup_mid`` (slow_cold):
        the same with a second one-clock reset in the middle of the
-       descent. CI run of 8c6b6d5 (extracted): 167 clocks with 0.4 mV at
+       descent. CI run of cb965bd (extracted): 167 clocks with 0.4 mV at
        typical and 0.2 mV at slow_cold, and 167 clocks from the second
        release and 0.2 mV for the reset in mid-descent.
    * - D5
@@ -86,10 +86,10 @@ First review
      - ``tools/measure.py`` and its tests. The planted fault that halves
        the coarse leg is not built; the circuit fault in place copies the
        fine leg into the trim up mirror and fails row pump_step_ratio.
-       In the CI run of 8c6b6d5 (extracted) 58 of 60 runs settled at 167
-       clocks, slow_cold sample 3 at 239, and slow_cold sample 20 stopped
-       with a time step too small. The row is pending, see
-       ``doc/design_notes.md``.
+       In the CI run of cb965bd (extracted, calibration at reltol 1e-4
+       with trtol 2) all 60 runs settled at 167 clocks. At trtol 7 one run
+       settled at 239 and one stopped with a time step too small, both the
+       solver's (``doc/design_notes.md``).
    * - D6
      - Calibration reach at slow_cold was about 3 sigma.
      - serious
@@ -98,7 +98,7 @@ First review
      - Bench ``reach`` (rows reach_offset and reach_settle): 30 mV of
        column offset injected either way at slow_cold and fast_hot (4.5
        sigma of the 6.65 mV measured before calibration). CI run of
-       8c6b6d5 (extracted): residual -0.6 and 1.0 mV at slow_cold, -0.4
+       cb965bd (extracted): residual -0.6 and 1.0 mV at slow_cold, -0.4
        and 1.0 mV at fast_hot, 167 clocks in all four.
    * - D7
      - At fast_hot the fine step was close to the decision noise.
@@ -108,10 +108,12 @@ First review
      - Pump block deck prints the trim steps. Row decision_noise_offset
        (bench ``model``): the model's 99.9th percentile of residual offset
        over 1000 columns, decision noise from .noise included, at most
-       1.5 mV. CI run of 8c6b6d5: 2.85, 3.04 and 4.25 mV at typical,
-       slow_cold and fast_hot, dominated by the model's history term,
-       which disagrees with the transistors (row model_agreement); both
-       are pending.
+       1.5 mV. CI run of cb965bd (model on the extracted comparator and
+       pump switches, agreeing with the transistor calibration within 0.12,
+       0.10 and 0.25 mV): 1.22, 0.90 and 1.76 mV at typical, slow_cold and
+       fast_hot. Missed at fast_hot and pending: the decision noise there
+       (1.27 mV at the column) is five times the trim step, and the
+       crossing compare's history adds 0.51 mV to every column.
    * - D8
      - CI time was about twice the aim.
      - serious
@@ -124,7 +126,7 @@ First review
      - VBIAS = 0.45 V, a wide and short input pair, a stage budget of
        1.4 ns.
      - Bench ``delay`` prints the first-stage time beside
-       clock_to_output_ns. CI run of 8c6b6d5 (extracted): 1.99 ns at
+       clock_to_output_ns. CI run of cb965bd (extracted): 1.99 ns at
        slow_cold, first stage 0.92 ns.
    * - D10
      - The drift budget used the wrong capacitance and interval.
@@ -227,9 +229,10 @@ notes after the first column landed. Figures are from schematic runs with
      - Every column bench at 20 kohm. With the pulsed window the two
        slow_cold samples that settled at 231 clocks at reltol 1e-5 settle
        at 167, and a schematic run of 20 slow_cold samples settled at 167
-       in all (signoff sim). CI run of 8c6b6d5 (extracted): 58 of 60 runs
-       at 167 clocks, slow_cold sample 3 at 239, one run stopped; every
-       residual offset within 0.6 mV (rows pending).
+       in all (signoff sim). CI run of cb965bd (extracted, trtol 2): all 60
+       runs at 167 clocks with at most 0.4 mV. In the model (block run
+       array_kick), half the array deciding one clock before a column moves
+       that column by 0.18 to 0.28 uV through the shared ramp and VBIAS.
    * - R5
      - Trim up and down steps differed by 1.3 to 1.6 times away from
        VBIAS, because each pulse left the leg node's charge on VC.
@@ -239,10 +242,11 @@ notes after the first column landed. Figures are from schematic runs with
        and another level.
      - Row ``pump_step_ratio`` (bench ``pump_steps``, fine and trim up
        against down with VC at 0.35, 0.45 and 0.55 V, at most 1.2):
-       1.04, 1.06 and 1.07 at typical, slow_cold and fast_hot with the
-       drawn switch block extracted (``signoff run signoff/pump.toml``,
-       CI run of 8c6b6d5). Planted fault ``trim_up_as_fine`` must fail
-       it, and does.
+       1.04, 1.06 and 1.07 at typical, slow_cold and fast_hot in the
+       column configuration with the drawn switch block extracted, and
+       1.06, 1.09 and 1.09 in ``signoff/pump.toml`` with the switches,
+       sources and bias all extracted (SIGNOFF PASS, CI run of cb965bd).
+       Planted fault ``trim_up_as_fine`` must fail it, and does.
    * - R6
      - Under 1000 columns of mirror gates the bias lines take about a
        millisecond to come up, so a calibration started early runs with
@@ -253,7 +257,10 @@ notes after the first column landed. Figures are from schematic runs with
      - Row ``bias_startup`` (bench ``bias_startup``, fine up and down
        currents within 1 % of final after a 1 us supply ramp, at most
        1500 us): 0.83 ms at typical, 1.08 ms at slow_cold, 0.65 ms at
-       fast_hot (CI run of 8c6b6d5, schematic bias block).
+       fast_hot (CI run of cb965bd, schematic bias block). In the model
+       (block run bias_settling), a column released at 1.5 ms calibrates
+       as with settled currents, and one released at 0.2 ms ends 43, 33
+       and 23 mV off at typical, slow_cold and fast_hot.
    * - R7
      - Rows sent at the 324-clock pitch lost every second start.
      - serious

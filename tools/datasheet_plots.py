@@ -128,7 +128,7 @@ def model_transfer(spec):
     if not folder.is_dir():
         return None, f"{folder}: missing"
     try:
-        parameters = column_model.parameters_from_runs(folder)
+        parameters = column_model.read_array_runs(folder, column_model.parameters_from_runs(folder))
         codes = column_model.transfer(parameters, column_model.calibrate(parameters))
     except (column_model.ModelError, OSError) as error:
         return None, str(error)

@@ -26,19 +26,17 @@ The design is described in `doc/datasheet.md`, the review of its plan in
 
 The table below is signoff's `spec/table.md` for the column configuration
 from the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit
-e060c7a on 2026-12-26, 57 minutes on 8 cores. The column benches
-simulate the comparator and the pump switch block from their extracted
-layouts (Magic, capacitance only) and every other block from its schematic,
-so signoff labels their rows "on the schematic". The model rows come from
-the bench model, which runs the Python model and one transistor calibration
-at each corner. The verdict was SIGNOFF OPEN: residual offset and settling read
-"not measured" because slow_cold sample 20 of 60 stopped with a time step
-too small (the other 59 read at most 0.6 mV, and one settled at 239 clocks,
-which a reltol 1e-5 rerun puts at 167), the model misses its agreement and
-its D7 row, and the full-scale row misses at fast_hot; all of them stand in
-`signoff/pending`. The offset before calibration reads "not measured"
-because typical sample 15 lies outside the trip search of plus or minus
-25 mV; the other 19 have a sigma of 7.0 mV.
+cb965bd on 2026-12-26, 75 minutes on 8 cores (511 CPU minutes). The column
+benches simulate the comparator and the pump switch block from their
+extracted layouts (Magic, capacitance only) and every other block from its
+schematic, so signoff labels their rows "on the schematic". The model rows
+come from the bench model, which runs the Python model and one transistor
+calibration at each corner. The verdict was SIGNOFF OPEN: two rows miss at
+fast_hot and stand in `signoff/pending`, the full-scale row (1.09 LSB
+against 1 LSB) and the model's 99.9th percentile over 1000 columns (D7,
+1.76 mV against 1.5 mV). All 60 calibration runs settled in 167 clocks with
+at most 0.4 mV of residual offset. The three planted faults of the column
+configuration were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,11 +45,11 @@ because typical sample 15 lies outside the trip search of plus or minus
 | Code error at three input levels, near each end and mid-span | at most 1 | 0.2 | LSB | typical | 0.2 | 0.2 | met on the schematic |
 | Offset drift over a 20 us row | at most 0.5 | 0.2 | mV | fast_hot | 0.2 | 0.2 | met on the schematic |
 | Clock-to-output delay at 2 mV overdrive, 100 MHz clock | at most 2 | 1.9877 | ns | slow_cold | 0.67481 | 1.9877 | met on the schematic |
-| Model against transistors, residual offset after calibration | at most 0.5 | 2.6361 | mV | fast_hot | 1.4754 | 2.6361 | missed on the schematic |
-| Column fixed-pattern offset sigma over 1000 columns, from the model | at most 0.25 | 0.12219 | LSB | fast_hot | 0.076711 | 0.12219 | met on the schematic (stretch) |
-| Residual offset after calibration, magnitude, column-referred | at most 1.5 |  | mV |  |  |  | not measured |
-| Calibration settled, clocks after reset | at most 200 |  | clocks |  |  |  | not measured |
-| Offset before calibration, sigma of 20 samples, reported only | no limit |  | mV |  |  |  | not measured (stretch) |
+| Model against transistors, residual offset after calibration | at most 0.5 | 0.24691 | mV | fast_hot | 0.10468 | 0.24691 | met on the schematic |
+| Column fixed-pattern offset sigma over 1000 columns, from the model | at most 0.25 | 0.12292 | LSB | fast_hot | 0.07652 | 0.12292 | met on the schematic (stretch) |
+| Residual offset after calibration, magnitude, column-referred | at most 1.5 | 0.4 | mV | typical sample 1 | 0 | 0.4 | met on the schematic |
+| Calibration settled, clocks after reset | at most 200 | 167 | clocks | typical sample 1 | 167 | 167 | met on the schematic |
+| Offset before calibration, sigma of 20 samples, reported only | no limit | 8.9706 | mV | typical, sigma of 20 samples | 8.9706 | 8.9706 | measured on the schematic (stretch) |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 | checks | typical | 0 | 0 | met |
 | Sequencer outputs unknown after reset, Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
 | Sequencer routed by the stock OpenROAD flow, violations | at most 0 | 0 | violations | typical | 0 | 0 | met |
@@ -68,24 +66,21 @@ because typical sample 15 lies outside the trip search of plus or minus
 | Calibration settled after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 200 | 167 | clocks | typical | 167 | 167 | met on the schematic |
 | Residual offset after a one-clock reset in the middle of the descent (D4) | at most 1.5 | 0.2 | mV | slow_cold trst_again=6.12e-07 | 0.2 | 0.2 | met on the schematic |
 | Calibration settled after a one-clock reset in the middle of the descent (D4) | at most 200 | 167 | clocks | slow_cold trst_again=6.12e-07 | 167 | 167 | met on the schematic |
-| Residual offset over 1000 columns, 99.9th percentile of the magnitude, decision noise included, from the model (D7) | at most 1.5 | 4.2497 | mV | fast_hot | 2.8516 | 4.2497 | missed on the schematic |
+| Residual offset over 1000 columns, 99.9th percentile of the magnitude, decision noise included, from the model (D7) | at most 1.5 | 1.7606 | mV | fast_hot | 0.89737 | 1.7606 | missed on the schematic |
 
 The drawn blocks, from the same run, on their extracted layouts:
 
-| Configuration | DRC | LVS | Row | typical | slow_cold | fast_hot | Limit |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| comparator (618 um2) | 0 errors | match | clock-to-output at 2 mV | 0.86 ns | 1.75 ns | 0.56 ns | 2 ns |
-| pump (pump_switches, 777 um2) | 0 errors | match | pump step ratio | 1.04 | 1.06 | 1.07 | 1.2 |
-
-The pump's row is met but not signed off, because its long mirror devices
-(pump_sources) and the bias block stay schematic.
+| Configuration | DRC | LVS | Row | typical | slow_cold | fast_hot | Limit | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| comparator (618 um2) | 0 errors | match | clock-to-output at 2 mV | 0.86 ns | 1.75 ns | 0.56 ns | 2 ns | SIGNOFF PASS |
+| pump (pump_switches 777 um2, pump_sources 1050 um2, bias 2001 um2) | 0 errors | match | pump step ratio | 1.061 | 1.090 | 1.090 | 1.2 | SIGNOFF PASS |
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | `cells/` | one hand-written ngspice subcircuit a block; `column.sp` only wires them |
-| `layout/` | the KLayout scripts that draw the comparator and the pump switch block from the kit's PCells |
+| `layout/` | the KLayout scripts that draw the comparator, the pump switch block, the pump sources and the bias block from the kit's PCells |
 | `rtl/` | the SystemVerilog sequencer |
 | `benches/` | the column benches (plain ngspice decks), their shared rig in `benches/lib/`, the bench-side Verilog top with the Gray count, and block-level development decks in `benches/blocks/` |
 | `tools/measure.py` | figures from a bench's probe dump |
@@ -112,9 +107,9 @@ offset) is:
 
     make demo
 
-It runs two simulations one after the other on one core, about 22 minutes in
-all (conversion5 took 1100 s and a calibration about 190 s of CPU in the CI
-run of 8c6b6d5).
+It runs two simulations one after the other on one core, about 26 minutes in
+all (conversion5 took 1296 s and a calibration about 250 s in the CI run of
+cb965bd).
 
 Longer records run outside CI: `make review` (the returning case at typical
 and the first row after a long pause at fast_hot, about 20 minutes each),
@@ -123,8 +118,8 @@ and the first row after a long pause at fast_hot, about 20 minutes each),
 datasheet's curves from the last `signoff run`).
 
 The tests, as CI runs them (build the sequencer model and both layouts from
-source, the tool tests, the own layout rules on both layouts, and `signoff
-run` on every configuration in `signoff/`, which holds the sequencer's Icarus
-benches and flow as well):
+source, the tool tests, the own layout rules on the drawn layouts, and
+`signoff run` on every configuration in `signoff/`, all three at once, which
+holds the sequencer's Icarus benches and flow as well):
 
     make test

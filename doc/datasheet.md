@@ -124,22 +124,21 @@ the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 
 ## Results
 
-Figures from the CI run of commit 8c6b6d5 (`signoff run`, gear integration,
-`reltol=1e-3`, the calibration benches at `reltol=1e-4`) at the kit's corners
-(typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, 0 C, wcs passives;
-fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches simulate the
-comparator and the pump switch block from their extracted layouts (Magic,
-capacitance only) and the other blocks from their schematics with estimated
-wire loads, and every bias line runs at one column's share of its array
-driver. Model figures come from the bench model. The CI run of e060c7a,
-which moved the pause case outside CI, read the same figures. The whole row
-table is in the README.
+Figures from the CI run of commit cb965bd (`signoff run`, gear integration,
+`reltol=1e-3`, the calibration benches at `reltol=1e-4` with trtol 2) at the
+kit's corners (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, 0 C, wcs
+passives; fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches
+simulate the comparator and the pump switch block from their extracted
+layouts (Magic, capacitance only) and the other blocks from their schematics
+with estimated wire loads, and every bias line runs at one column's share of
+its array driver. Model figures come from the bench model, on block runs of
+the same netlists. The whole row table is in the README.
 
 | Figure | typical | slow_cold | fast_hot | Limit | Source |
 | --- | --- | --- | --- | --- | --- |
-| Residual offset after calibration, 20 samples (0.2 mV search step) | 0.2 to 0.4 mV | 0 to 0.4 mV (19 samples, sample 20 stopped) | 0 to 0.6 mV | 1.5 mV, not signed off | extracted |
-| Calibration settled, 20 samples | 167 clocks | 167, and 239 for sample 3 (167 at reltol 1e-5) | 167 clocks | 200 clocks, missed | extracted |
-| Offset before calibration | sigma 7.0 mV of 19 samples (sample 15 outside the search of 25 mV) | | | reported only | extracted |
+| Residual offset after calibration, 20 samples (0.2 mV search step) | 0.2 to 0.4 mV | 0.2 to 0.4 mV | -0.2 to 0.4 mV | 1.5 mV | extracted |
+| Calibration settled, 20 samples | 167 clocks | 167 clocks | 167 clocks | 200 clocks | extracted |
+| Offset before calibration, 20 samples (1 mV search step) | sigma 8.97 mV, -13 to +31 mV | | | reported only | extracted |
 | Offset drift over a 20 us row | | | 0.2 mV (0.05 mV search step) | 0.5 mV | extracted |
 | Clock-to-output delay at 2 mV overdrive | 1.01 ns | 1.99 ns | 0.67 ns | 2 ns | extracted |
 | First-stage time, beside the delay | 0.48 ns | 0.92 ns | 0.31 ns | | extracted |
@@ -147,20 +146,26 @@ table is in the README.
 | Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 1 LSB | extracted |
 | Full-scale row, crossing error before rounding (reltol 1e-5) | 0.16 LSB | 0.02 LSB | 1.09 LSB | 1 LSB, missed | extracted |
 | Column power while converting | 48.3 uW | | | 60 uW | extracted |
-| Model residual offset against the transistor calibration | 1.48 mV | 2.09 mV | 2.64 mV | 0.5 mV, missed | model |
-| Model, 99.9th percentile over 1000 columns (D7) | 2.85 mV | 3.04 mV | 4.25 mV | 1.5 mV, missed | model |
-| Model, fixed-pattern offset sigma over 1000 columns | 0.098 LSB | 0.077 LSB | 0.122 LSB | 0.25 LSB (stretch) | model |
-| Pump steps, up against down, VC 0.35 to 0.55 V | 1.04 | 1.06 | 1.07 | 1.2 | extracted switches |
+| Model residual offset against the transistor calibration | 0.12 mV (0.28 against 0.4) | 0.10 mV (0.30 against 0.2) | 0.25 mV (0.45 against 0.2) | 0.5 mV | model |
+| Model, 99.9th percentile over 1000 columns (D7) | 1.22 mV | 0.90 mV | 1.76 mV | 1.5 mV, missed | model |
+| Model, fixed-pattern offset sigma over 1000 columns | 0.098 LSB | 0.077 LSB | 0.123 LSB | 0.25 LSB (stretch) | model |
+| Model, crossing drift of a full-scale row | 0.16 LSB | 0.03 LSB | 1.28 LSB | | model |
+| Model, INL and DNL (endpoint fit) | 0.04, 0.001 LSB | 0.008, 0.0001 LSB | 0.46, 0.017 LSB | | model |
+| Pump steps, up against down, VC 0.35 to 0.55 V, column | 1.04 | 1.06 | 1.07 | 1.2 | extracted switches |
+| Pump steps, up against down, pump configuration | 1.06 | 1.09 | 1.09 | 1.2 | extracted pump |
 | Bias start-up, pump currents within 1 % | 0.83 ms | 1.08 ms | 0.65 ms | 1.5 ms | schematic |
 | Comparator delay at 2 mV, block alone | 0.86 ns | 1.75 ns | 0.56 ns | 2 ns | extracted |
 
-Column power rose from 26.3 uW (schematic, CI run of 0443889) to 48.3 uW.
-The extracted wiring of both drawn blocks, the latch-source precharge and
-the comparator's wider clock and latch devices all came in between; their
-shares have not been measured.
-The model's figures are dominated by its history term, which disagrees with
-the transistors (`doc/design_notes.md`, Model), so they are not yet a
-prediction of the array.
+The model's decision noise is an estimate from .noise of the comparator
+(1.05, 0.86 and 1.27 mV rms at the column), because ngspice has no periodic
+noise analysis. At fast_hot it is five times the trim step, so the final
+dither walks at random and 4 of 1000 model columns end beyond 1.5 mV. The
+model's crossing drift holds only the leakage into the held gates, from an
+operating-point block run, and reads 0.2 LSB above the full-scale bench at
+fast_hot. Column power rose from 26.3 uW (schematic, CI run of 0443889) to
+48.3 uW with the extracted wiring, the latch-source precharge and the
+comparator's wider clock and latch devices; their shares have not been
+measured.
 
 The design-review cases from the same run (extracted): 30 mV of column
 offset injected either way calibrated out to -0.6 and 1.0 mV at slow_cold
@@ -169,14 +174,32 @@ from VC = 0 and GN = 0 left 0.4 mV at typical and 0.2 mV at slow_cold, and a
 second one-clock reset in the middle of the descent 0.2 mV, all in 167
 clocks (D4); a row past full scale read 255 and the next row, 10 mV above the
 reset level, read 0 at every corner (D3, R1); the stale-decision row read 128
-(D1); and the first row after a pause of 2300 clocks with one idle refresh
-read 0.45 mV at fast_hot, against 0.35 mV before the pause (R2, now run
-outside CI with `make review`).
+(D1). The first row after a pause of 2300 clocks with one idle refresh read
+0.45 mV at fast_hot, against 0.35 mV before the pause (R2, CI run of 8c6b6d5,
+now run outside CI with `make review`).
+
+### Array effects, from the model
+
+These come from the model bench's block runs of the same CI run, at one
+column's share of each array driver as the conditions above state.
+
+| Case | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Half the array crossing one clock earlier, error of a later column (ramp and VBIAS kicks) | 0.21 uV | 0.18 uV | 0.28 uV |
+| rst_n released 1.5 ms after the supply: nominal residual, 99.9th percentile | 0.28, 1.22 mV | 0.28, 0.87 mV | 0.45, 1.76 mV |
+| rst_n released 0.2 ms after the supply: fine down current, nominal residual | 12 %, -42.9 mV | 0.1 %, -33.1 mV | 50 %, -22.6 mV |
+| One idle refresh with the input moving by 1 LSB or more: trip shift | 0.47 mV | 0.30 mV | 0.40 mV |
+| The same column after the next row's own refresh | 0.00 mV | -0.02 mV | 0.15 mV |
+
+A refresh can move VC by at most its four trim steps, so a moving input
+shifts the trip by the same amount at 1 LSB and at 10 LSB, and one still
+refresh brings it back within a trim step. The ramp and VBIAS lines are
+lumped at their drivers, with no resistance along the row.
 
 ## Plots
 
 Written by `make plots` (`tools/datasheet_plots.py`) from the outputs of the
-CI run of e060c7a.
+CI run of cb965bd.
 
 ![Codes against input level](codes.png)
 
@@ -213,29 +236,31 @@ device and runs at reltol 1e-5.
 
 ## Bench CPU time
 
-Wall time of each run in the CI run of commit 8c6b6d5, on 8 cores with up to
-8 runs at a time, so each is close to the run's CPU time under that load. That
-whole CI run took 64 minutes (423 CPU minutes) with the pause case in it; the
-CI run of e060c7a, without it, took 57 minutes.
+Wall time of each run in the CI run of commit cb965bd, on 8 cores with up to
+8 runs at a time, so each is close to the run's CPU time under that load. The
+model bench runs its transistor calibration beside its block runs, so its
+wall time is about half its CPU time. That whole CI run took 75 minutes (511
+CPU minutes), with the three configurations one after another; they now run
+at once.
 
 | Bench | Runs | Time of one run | What it simulates |
 | --- | --- | --- | --- |
-| calibration | 60 | 191 s median, 219 s worst | reset, calibration, a row at clock 200, trip search stopped after the crossing (reltol 1e-4) |
-| uncalibrated | 20 | 77 s median, 104 s worst | VC held by PRESET, a coarse trip search, controls through kit cells |
-| drift | 1 | 1018 s | two rows 20 us apart, trip searches |
-| delay | 3 | 243 s median, 249 s worst | one row, 132 clocks of CONV |
-| conversion5 | 1 | 1100 s | calibration and five rows with the count latches |
-| conversion3 | 3 | 704 s median, 767 s worst | calibration and three rows |
-| model | 3 | about 395 s each (block runs 211 s, transistor calibration 175 s of CPU) | block runs for the model's parameters, one calibration, the model |
-| fullscale | 3 | 352 s median, 377 s worst | one full-scale row of the input network at reltol 1e-5 |
-| reach | 4 | 186 s median, 193 s worst | calibration with 30 mV injected, trip search |
-| powerup, powerup_mid | 3 | 193 to 219 s | reset from VC = 0, calibration, trip search |
-| range | 3 | 535 s median, 569 s worst | calibration and two rows |
-| stale | 1 | 391 s | one row with the nudged column |
-| pump_steps | 3 | 36 s | three pumps, one pulse of each leg each way |
+| calibration | 60 | 254 s median, 279 s worst | reset, calibration, a row at clock 200, trip search stopped after the crossing (reltol 1e-4, trtol 2) |
+| uncalibrated | 20 | 69 s median, 83 s worst | VC held by PRESET, a coarse trip search, controls through kit cells |
+| drift | 1 | 1165 s | two rows 20 us apart, trip searches |
+| delay | 3 | 267 s median, 271 s worst | one row, 132 clocks of CONV |
+| conversion5 | 1 | 1296 s | calibration and five rows with the count latches |
+| conversion3 | 3 | 858 s median, 897 s worst | calibration and three rows |
+| model | 3 | 358 s median wall; 245 s of block runs (array_kick 13 s, gate_leakage 2 s, bias_settling 1 s) and 256 s of transistor calibration, CPU | block runs for the model's parameters, one calibration, the model |
+| fullscale | 3 | 360 s median, 372 s worst | one full-scale row of the input network at reltol 1e-5 |
+| reach | 4 | 258 s median, 274 s worst | calibration with 30 mV injected, trip search |
+| powerup, powerup_mid | 3 | 256 to 303 s | reset from VC = 0, calibration, trip search |
+| range | 3 | 534 s median, 572 s worst | calibration and two rows |
+| stale | 1 | 389 s | one row with the nudged column |
+| pump_steps | 3 | 38 s | three pumps, one pulse of each leg each way |
 | bias_startup | 3 | 1 s | the bias block with 1000 columns of mirror gates |
-| comparator_delay (drawn comparator) | 3 | 45 s | the extracted comparator alone |
-| pump_steps (drawn pump) | 3 | 38 s | the extracted switch block |
-| trim_up_as_fine, refresh_one_cycle_short (planted faults) | 3 and 1 | 30 s, under 1 min | pump_steps and the sequencer bench on the patched copies |
-| sequencer, flow | 1 each | under 1 min, 3 min | Icarus benches, stock OpenROAD flow |
-| pause (`make review`, outside CI) | 1 | 1296 s | calibration, a trip search, 2300 clocks with an idle refresh, a second trip search |
+| comparator_delay (drawn comparator) | 3 | 48 to 50 s | the extracted comparator alone |
+| pump_steps (drawn pump) | 3 | 102 to 114 s | the extracted pump switches, sources and bias |
+| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults) | 3, 1 and 3 | 37 to 44 s, 1 s, 250 to 261 s | pump_steps, the sequencer bench and the model bench on the patched copies |
+| sequencer, flow | 1 each | under 1 min, 110 s | Icarus benches, stock OpenROAD flow |
+| pause (`make review`, outside CI) | 1 | 1296 s (CI run of 8c6b6d5) | calibration, a trip search, 2300 clocks with an idle refresh, a second trip search |

@@ -373,6 +373,16 @@ further fifth but moved its residual offset by 0.1 mV (-0.25 mV against
 -0.15 mV, typical sample 0, a search of 0.05 mV a clock); with no reference
 run to say which is closer, it is not used.
 
+**CI at its limit again with trtol 2.** The CI run of cb965bd, the first
+with the calibration benches at trtol 2 and the model's circuit fault, took
+75 min 20 s on 8 cores (511 CPU minutes) and passed. The locked rows took
+the first 49 minutes, well packed. The project's rows followed, with range
+(three runs of 535 s) starting last at 54 minutes, so the last 9 minutes ran
+on three to five cores; then came the planted faults (8.5 minutes, the model
+bench at two corners and then the third) and the two block configurations,
+one after the other. The project's rows now start longest bench first, and
+`make signoff` runs the three configurations at once.
+
 **Time step too small in 3 of 60 calibration runs.** In a CI run with
 trapezoidal integration (`reltol=1e-3 xmu=0.4`), typical samples 13 and 17
 and slow_cold sample 12 stopped with "Timestep too small" during the descent.
