@@ -26,7 +26,9 @@ The design is described in `doc/datasheet.md`, the review of its plan in
 
 The table below is signoff's `spec/table.md` for the column configuration
 from the CI run (`bash .ci/run` on a clean clone, empty HOME) of commit
-cb965bd on 2026-12-26, 75 minutes on 8 cores (511 CPU minutes). The column
+cb965bd on 2026-12-26, 75 minutes on 8 cores (511 CPU minutes); the CI run
+of 6eeafd2, with the same figures and the three configurations at once,
+took 80 minutes (571 CPU minutes) on the same kind of machine. The column
 benches simulate the comparator and the pump switch block from their
 extracted layouts (Magic, capacitance only) and every other block from its
 schematic, so signoff labels their rows "on the schematic". The model rows

@@ -240,8 +240,9 @@ Wall time of each run in the CI run of commit cb965bd, on 8 cores with up to
 8 runs at a time, so each is close to the run's CPU time under that load. The
 model bench runs its transistor calibration beside its block runs, so its
 wall time is about half its CPU time. That whole CI run took 75 minutes (511
-CPU minutes), with the three configurations one after another; they now run
-at once.
+CPU minutes), with the three configurations one after another. The CI run of
+6eeafd2, with them at once, took 80 minutes (571 CPU minutes), every run
+about 12 % slower.
 
 | Bench | Runs | Time of one run | What it simulates |
 | --- | --- | --- | --- |

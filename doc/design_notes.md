@@ -383,6 +383,17 @@ bench at two corners and then the third) and the two block configurations,
 one after the other. The project's rows now start longest bench first, and
 `make signoff` runs the three configurations at once.
 
+The CI run of 6eeafd2 with both changes passed with the same figures but
+took 79 min 36 s (571 CPU minutes). Every run took about 12 % longer than in
+the run of cb965bd, the ones in the middle of the run as well as those beside
+the two block configurations at its start (calibration 283 s median against
+254 s, conversion5 1497 s against 1296 s), so this machine's speed varies by
+about that much from run to run and the schedule's gain cannot be read from
+these two runs. signoff runs a planted fault's row with two cores (`-j 2`),
+so the model bench's three corners run in two waves of about 4.3 minutes at
+the end. CI sits at its 75-minute bound with no margin; the next cuts are
+CPU: the calibration benches are half of it.
+
 **Time step too small in 3 of 60 calibration runs.** In a CI run with
 trapezoidal integration (`reltol=1e-3 xmu=0.4`), typical samples 13 and 17
 and slow_cold sample 12 stopped with "Timestep too small" during the descent.
