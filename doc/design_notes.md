@@ -394,6 +394,22 @@ so the model bench's three corners run in two waves of about 4.3 minutes at
 the end. CI sits at its 75-minute bound with no margin; the next cuts are
 CPU: the calibration benches are half of it.
 
+Rerun by hand from the second CI run's folders of the two seeds that failed
+at trtol 7 (slow_cold samples 3 and 20, four runs at a time on an otherwise
+idle machine), the truncation tolerance reads:
+
+| trtol | sample 3 | sample 20 | CPU |
+| --- | --- | --- | --- |
+| 2 (CI) | 167, 0.4 mV | 167, 0.4 mV | 286 s, 291 s |
+| 3 | 167, 0.2 mV | 167, 0.2 mV | 266 s, 259 s |
+| 4 | 167, 0.2 mV | 167, 0.2 mV | 238 s, 250 s |
+| 7 | 239, 0.4 mV | no trip found | 221 s, 215 s |
+
+The reltol 1e-5 references read 167 clocks with 0.2 and 0.4 mV, so trtol 3
+and 4 agree within one search step on both. trtol 4 would take about 15 % off
+the calibration benches, about 40 CPU minutes of CI, but it has not been run
+on the other 58 seeds, so the benches stay at trtol 2.
+
 **Time step too small in 3 of 60 calibration runs.** In a CI run with
 trapezoidal integration (`reltol=1e-3 xmu=0.4`), typical samples 13 and 17
 and slow_cold sample 12 stopped with "Timestep too small" during the descent.
