@@ -25,6 +25,7 @@ FINE_DITHER_CYCLES = 4
 TRIM_DITHER_CYCLES = 16
 ROW_SAMPLE_CLOCKS = 28
 REFRESH_CYCLES = 4
+REFRESH_PUMP_CLOCKS = 1
 SETTLE_CLOCKS = 16
 ROW_CLOCKS = 324
 IDLE_REFRESH_CLOCKS = 2000
@@ -292,7 +293,7 @@ def refresh(p, vc, offset=0.0, idle=0.0, moving=0.0, draw=None, time=None):
     vc += droop(p, vc, max(idle, 0.0))
     levels, decisions = [], []
     for cycle in range(REFRESH_CYCLES):
-        at = None if time is None else time + cycle * (CYCLE_SAMPLE_CLOCKS + COMPARE_CLOCKS + 1) * PERIOD
+        at = None if time is None else time + cycle * (CYCLE_SAMPLE_CLOCKS + COMPARE_CLOCKS + REFRESH_PUMP_CLOCKS) * PERIOD
         vc, crossed = run_cycle(p, vc, offset, "trim", 1, draw() if draw else 0.0, moving, at)
         levels.append(vc)
         decisions.append(crossed)
@@ -427,7 +428,7 @@ def percentile(values, share):
 # crossing drift of the held gates
 
 def conv_start_clock():
-    return ROW_SAMPLE_CLOCKS + REFRESH_CYCLES * (CYCLE_SAMPLE_CLOCKS + COMPARE_CLOCKS + 1) + SETTLE_CLOCKS
+    return ROW_SAMPLE_CLOCKS + REFRESH_CYCLES * (CYCLE_SAMPLE_CLOCKS + COMPARE_CLOCKS + REFRESH_PUMP_CLOCKS) + SETTLE_CLOCKS
 
 
 def gate_drift(p, gp):
