@@ -1,11 +1,11 @@
-* snipslope calibration: reset, calibration, and a fine trip search in a row at clock 200
+* snipslope calibration: reset, calibration, and a fine trip search in a row right after READY
 .include ../cells/column.sp
 .include lib/lines.inc
 .include lib/rig.inc
 .include lib/rows.inc
 
-.param period=10n trst=52n trow=2055n
-.param trip_slope=0.2m trip_level=4m
+.param period=10n trst=52n trow=1735n
+.param trip_slope=0.2m trip_level=2.4m
 .param ramp_r=1k col_r=5k inject=0
 
 * row start and trim hold
@@ -28,19 +28,17 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
 * The record stops at the first low clock after CROSSED rises, or 80 clocks into CONV, which covers trips from
-* -4.0 mV to +12.0 mV.
+* -2.4 mV to +13.6 mV.
 .tran 0.5n {trow+140*period}
 .csparam tconv={trow+60*period}
 .control
-* reltol 1e-4 and trtol 2, not the 1 that the XSPICE devices force. On the
-* schematic reltol 1e-4 with trtol 7 read the residual offset within one search
-* step of reltol 1e-5 runs on seven seeds, where reltol 1e-3 stopped with a time
-* step too small at a near-balanced compare in some runs. On the extracted
-* netlist trtol 7 still stopped in one run of sixty and settled one 72 clocks
-* late; both read as the reltol 1e-5 runs with trtol 2 (doc/design_notes.md,
-* "Solver settings on the extracted netlist").
+* reltol 1e-4 and trtol 4, not the 1 that the XSPICE devices force. Looser
+* settings stopped with a time step too small at near-balanced compares: reltol
+* 3e-4 in one extracted seed of 32, and trtol 7 in one of 60. trtol 4 reads two
+* seeds that failed at trtol 7 within one search step of their reltol 1e-5 runs
+* (doc/design_notes.md, "Solver settings for CI time").
 option reltol=1e-4
-set xtrtol=2
+set xtrtol=4
 save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)
 stop when time > $&tconv when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run

@@ -6,11 +6,11 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n lsb=3.125m rows=3
-.param trow1=2055n trow2=5315n trow3=8575n
+.param trow1=1735n trow2=4995n trow3=8255n
 .param level1=0.8 level2=0.4 level3=0.01
 .param ramp_r=1k col_r=5k
 
-* rows every 326 clocks from clock 200
+* rows every 326 clocks, the first two clocks after READY
 vrow0 row_base 0 0
 xrow1 row_1 row_base row_pulse trow={trow1}
 xrow2 row_2 row_1 row_pulse trow={trow2}
@@ -32,7 +32,9 @@ xcol3 col_src col_2 column_row tstep={trow3+43*period} level={level3} tend={trow
 xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + g7_a g6_a g5_a g4_a g3_a g2_a g1_a g0_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a dec_a crossed_a vc_a vdda 0 column
 
-.tran 0.5n {trow3+325*period}
+* The record stops 12 clocks after the last row's ideal crossing, as its code is then latched; a crossing
+* later than that leaves the row unread, so its row fails.
+.tran 0.5n {trow3+(72+level3/lsb)*period}
 .control
 * Truncation control at ngspice's own trtol, not the 1 that the XSPICE devices
 * force: against a reltol 1e-5 run the full-scale row read 253 with it and 251

@@ -6,11 +6,11 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n lsb=3.125m rows=5
-.param trow1=2055n trow2=5315n trow3=8575n trow4=11835n trow5=15095n
+.param trow1=1735n trow2=4995n trow3=8255n trow4=11515n trow5=14775n
 .param level1=0.02 level2=0.2 level3=0.4 level4=0.6 level5=0.78
 .param ramp_r=1k col_r=5k
 
-* rows every 326 clocks from clock 200
+* rows every 326 clocks, the first two clocks after READY
 vrow0 row_base 0 0
 xrow1 row_1 row_base row_pulse trow={trow1}
 xrow2 row_2 row_1 row_pulse trow={trow2}

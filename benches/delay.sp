@@ -4,7 +4,7 @@
 .include lib/rig.inc
 .include lib/rows.inc
 
-.param period=10n trst=52n trow=2055n
+.param period=10n trst=52n trow=1735n
 .param center_slope=0.05m level=3.3m overdrive=2m
 .param ramp_r=1k col_r=5k
 

@@ -4,10 +4,11 @@
 .include lib/rig.inc
 .include lib/rows.inc
 
-* A second one-clock reset at trst_again, in the middle of the descent, moves
-* the row 60 clocks later.
-.param period=10n trst=12n trst_again=1 trow={trst_again < 1 ? 2615n : 2015n}
-.param trip_slope=0.2m trip_level=4m
+* The row starts two clocks after READY. A second one-clock reset at
+* trst_again, in the middle of the descent, moves READY and the row 61 clocks
+* later.
+.param period=10n trst=12n trst_again=1 trow={trst_again < 1 ? 2305n : 1695n}
+.param trip_slope=0.2m trip_level=2.4m
 .param ramp_r=1k col_r=5k
 
 vrow0 row_base 0 0
@@ -25,19 +26,17 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp
 .ic v(vc_a)=0 v(xcol.gp)=0.45 v(xcol.gn)=0
 
 * The record stops at the first low clock after CROSSED rises, or 80 clocks into CONV, which covers trips from
-* -4.0 mV to +12.0 mV.
+* -2.4 mV to +13.6 mV.
 .tran 0.5n {trow+140*period}
 .csparam tconv={trow+60*period}
 .control
-* reltol 1e-4 and trtol 2, not the 1 that the XSPICE devices force. On the
-* schematic reltol 1e-4 with trtol 7 read the residual offset within one search
-* step of reltol 1e-5 runs on seven seeds, where reltol 1e-3 stopped with a time
-* step too small at a near-balanced compare in some runs. On the extracted
-* netlist trtol 7 still stopped in one run of sixty and settled one 72 clocks
-* late; both read as the reltol 1e-5 runs with trtol 2 (doc/design_notes.md,
-* "Solver settings on the extracted netlist").
+* reltol 1e-4 and trtol 4, not the 1 that the XSPICE devices force. Looser
+* settings stopped with a time step too small at near-balanced compares: reltol
+* 3e-4 in one extracted seed of 32, and trtol 7 in one of 60. trtol 4 reads two
+* seeds that failed at trtol 7 within one search step of their reltol 1e-5 runs
+* (doc/design_notes.md, "Solver settings for CI time").
 option reltol=1e-4
-set xtrtol=2
+set xtrtol=4
 save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)
 stop when time > $&tconv when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run

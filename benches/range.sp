@@ -6,7 +6,7 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n lsb=3.125m rows=2
-.param trow1=2055n trow2=5315n
+.param trow1=1735n trow2=4995n
 .param level1=0.85 level2=-0.01
 .param ramp_r=1k col_r=5k
 
@@ -27,7 +27,9 @@ xcol2 col_src col_1 column_row tstep={trow2+43*period} level={level2} tend={trow
 xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + g7_a g6_a g5_a g4_a g3_a g2_a g1_a g0_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a dec_a crossed_a vc_a vdda 0 column
 
-.tran 0.5n {trow2+325*period}
+* The record stops 12 clocks into the second row's CONV, where that row has crossed at its first compare and
+* latched its code; a later crossing leaves the row unread, so its row fails.
+.tran 0.5n {trow2+72*period}
 .control
 * Truncation control at ngspice's own trtol, not the 1 that the XSPICE devices
 * force: against a reltol 1e-5 run the full-scale row read 253 with it and 251

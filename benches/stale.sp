@@ -6,7 +6,7 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n lsb=3.125m rows=1
-.param trow1=2055n level1=0.4 nudge=2m
+.param trow1=1735n level1=0.4 nudge=2m
 .param ramp_r=1k col_r=5k
 
 vrow0 row_base 0 0
@@ -26,7 +26,9 @@ xcol1 col_src col_nudge column_row tstep={trow1+43*period} level={level1} tend={
 xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + g7_a g6_a g5_a g4_a g3_a g2_a g1_a g0_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a dec_a crossed_a vc_a vdda 0 column
 
-.tran 0.5n {trow1+325*period}
+* The record stops 12 clocks after the row's ideal crossing, as its code is then latched; a crossing later
+* than that leaves the row unread, so its row fails.
+.tran 0.5n {trow1+(72+level1/lsb)*period}
 .csparam held={trow1+57*period}
 .control
 * Truncation control at trtol 3, not the 1 that the XSPICE devices force: it

@@ -4,7 +4,7 @@
 .include lib/rows.inc
 
 .param period=10n tconv=495n
-.param trip_slope=1m trip_level=50m
+.param trip_slope=2m trip_level=50m
 .param ramp_r=1k col_r=5k
 
 * controls through kit cells
@@ -22,10 +22,11 @@ xbpc pump_coarse_a 0 vddd 0 sg13g2_buf_2
 xbpf pump_fine_a 0 vddd 0 sg13g2_buf_2
 xbpt pump_trim_a 0 vddd 0 sg13g2_buf_2
 
-* trip search: 1 mV a clock from 50 mV below a trip at zero offset
+* trip search: 2 mV a clock from 50 mV below a trip at zero offset
 * Half a millivolt a clock from 25 mV below missed one extracted sample of
-* twenty, whose trip lay outside -25 mV to +29.5 mV; 1 mV a clock keeps the
-* run's length and adds 0.3 mV rms of rounding to a sigma of about 7 mV.
+* twenty, whose trip lay outside -25 mV to +29.5 mV. 2 mV a clock reaches the
+* mean offset in half the clocks of 1 mV and adds 0.6 mV rms of rounding to a
+* sigma of about 9 mV.
 vramp ramp_base 0 0.1
 xramp1 ramp_src ramp_base ramp_row tconv={tconv} slope={trip_slope} tend={tconv+120*period}
 vcol col_base 0 0.9
@@ -38,11 +39,16 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp
 .model probe adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 aprobe [clk_a conv_a crossed_a] [clk conv crossed] probe
 
-* The record stops at the first low clock after CROSSED rises, or 110 clocks into CONV, which covers trips from
-* -49 mV to +59 mV.
-.tran 0.5n {tconv+110*period}
+* The record stops at the first low clock after CROSSED rises, or 60 clocks into CONV, which covers trips from
+* -48 mV to +68 mV.
+.tran 0.5n {tconv+60*period}
 .csparam tstart={tconv}
 .control
+* trtol 4, not the 1 that the probe bridges force: the 20 samples read as at
+* trtol 1 or one search step higher, within one step of reltol 1e-5 runs of the
+* three that moved, in 60 % of the time. trtol 7 stopped at a near-balanced
+* compare.
+set xtrtol=4
 save v(crossed_a) v(clk_a)
 stop when time > $&tstart when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run

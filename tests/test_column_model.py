@@ -379,3 +379,32 @@ def test_garbled_gate_leakage_run_fails(tmp_path):
 def test_drift_without_its_run_fails():
     with pytest.raises(model.ModelError, match="gate leakage"):
         model.crossing_drift(ideal(), 0.4, 128)
+
+
+def test_bench_timing_matches_the_calibration_deck():
+    import measure
+
+    params = measure.read_params(Path(__file__).resolve().parent.parent / "benches" / "calibration.sp")
+    assert params["trst"] == pytest.approx(model.BENCH_RESET)
+    assert params["trow"] == pytest.approx(model.BENCH_ROW_START)
+
+
+def test_block_runs_at_once_give_their_own_cpu(tmp_path):
+    runs = []
+    for name, body in (("good", '.control\nop\necho "twice_mv = 2"\n.endc'), ("also", '.control\nop\necho "once_mv = 1"\n.endc')):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text("* test deck\nv1 a 0 1\nr1 a 0 1k\n" + body + "\n.end\n")
+        runs.append((deck, tmp_path / f"{name}.log", ["twice_mv"] if name == "good" else ["once_mv"]))
+    cpu = model_bench.run_all(runs, workers=2)
+    assert set(cpu) == {tmp_path / "good.sp", tmp_path / "also.sp"}
+    assert all(seconds >= 0 for seconds in cpu.values())
+
+
+def test_one_failed_block_run_fails_them_all(tmp_path):
+    runs = []
+    for name, body in (("good", '.control\nop\necho "twice_mv = 2"\n.endc'), ("bad", 'x1 a 0 nosuch\n.control\nop\n.endc')):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text("* test deck\nv1 a 0 1\nr1 a 0 1k\n" + body + "\n.end\n")
+        runs.append((deck, tmp_path / f"{name}.log", ["twice_mv"]))
+    with pytest.raises(model_bench.BenchError, match="exit status 1"):
+        model_bench.run_all(runs, workers=2)

@@ -139,6 +139,35 @@ def test_codes_read_at_the_end_of_conv():
     assert measure.codes(waves) == [77, inverted]
 
 
+def stopped_row(crossed_at, clock_edges):
+    """A full row reading 77, then a row whose record stops inside CONV with the latches at 200."""
+    first, second = 77 ^ (77 >> 1), 200 ^ (200 >> 1)
+    waves = {
+        "conv": [(0, 0), (10e-9, 1), (100e-9, 0), (200e-9, 1)],
+        "crossed": [(0, 0), (50e-9, 1), (101e-9, 0)],
+        "clk": [(0, 0)],
+    }
+    if crossed_at is not None:
+        waves["crossed"].append((crossed_at, 1))
+    for index in range(clock_edges):
+        edge = 300e-9 + index * PERIOD
+        waves["clk"] += [(edge, 1), (edge + PERIOD / 2, 0)]
+    for index in range(8):
+        old, new = (first >> index) & 1, (second >> index) & 1
+        waves[f"q{index}"] = [(0, 0), (50e-9, old), (299e-9, new)]
+    return waves
+
+
+def test_code_of_a_record_stopped_after_the_crossing():
+    assert measure.codes(stopped_row(298e-9, 2)) == [77, 200]
+
+
+@pytest.mark.parametrize("crossed_at, clock_edges", [(None, 5), (298e-9, 1), (315e-9, 2)])
+def test_record_stopped_before_the_latches_closed_fails(crossed_at, clock_edges):
+    with pytest.raises(measure.MeasureError):
+        measure.codes(stopped_row(crossed_at, clock_edges))
+
+
 # files
 
 def test_vcd_round_trip(tmp_path):

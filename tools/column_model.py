@@ -33,7 +33,7 @@ ROW_TIME = 20e-6
 
 # calibration bench timing (benches/calibration.sp): reset release and row start
 BENCH_RESET = 52e-9
-BENCH_ROW_START = 2055e-9
+BENCH_ROW_START = 1735e-9
 
 # row clock at which the column moves to its signal, after the last refresh compare (benches/lib/rows.inc)
 COLUMN_STEP_CLOCK = 43

@@ -302,9 +302,20 @@ def gray_to_binary(bits):
 
 
 def codes(waves, width=8):
-    """The code that the count latches hold at the end of each CONV window."""
+    """The code that the count latches hold at the end of each CONV window.
+
+    A record may stop inside its last window once that row has crossed. That code is read at the end of the
+    record, which must hold two rising clock edges after CROSSED rose, so that the latches have closed."""
     found = []
-    for end in edges(waves["conv"], rising=False):
+    for start in edges(waves["conv"]):
+        end = first_edge(waves["conv"], rising=False, after=start)
+        if end is None:
+            crossed = first_edge(waves["crossed"], after=start)
+            if crossed is None:
+                raise MeasureError(f"the record stops in the CONV window from {start:.4g} s before CROSSED rose")
+            if len(edges(waves["clk"], after=crossed)) < 2:
+                raise MeasureError(f"the record stops less than two clocks after CROSSED rose at {crossed:.4g} s")
+            end = math.inf
         bits = [level_at(waves[f"q{index}"], end) for index in range(width - 1, -1, -1)]
         if None in bits:
             raise MeasureError(f"a count latch is unknown at {end:.4g} s")

@@ -3,9 +3,10 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +19,8 @@ BLOCK_DECKS = ("sampler_ratio", "comparator_trip", "comparator_noise", "pump_ste
                "gate_leakage")
 ARRAY_DECKS = ("array_kick", "bias_settling", "gate_leakage")
 TIMEOUT = 900
+# block runs at once, beside the transistor calibration; each is one single-threaded ngspice
+BLOCK_WORKERS = 3
 OFFSETS_FILE = "column_offsets.csv"
 
 # VC of the transistor calibration on the deck's 0.5 ns print step, about 250 kB. linearize fills its
@@ -112,24 +115,44 @@ def start_ngspice(deck, log):
 
 
 def finish_ngspice(process, deck, log, names=()):
-    """Waits for a run, which must exit with status 0 and print every figure in `names`."""
-    try:
-        status = process.wait(timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise BenchError(f"{deck}: no result within {TIMEOUT} s") from None
-    if status != 0:
-        raise BenchError(f"{deck}: ngspice exit status {status} (see {log})")
+    """Waits for a run, which must exit with status 0 and print every figure in `names`; returns its CPU seconds.
+
+    os.wait4 reaps the process, so its own CPU time is known while other runs go on beside it."""
+    deadline = time.monotonic() + TIMEOUT
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            raise BenchError(f"{deck}: no result within {TIMEOUT} s")
+        time.sleep(0.2)
+    if process.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exit status {process.returncode} (see {log})")
     if names:
         try:
             column_model.read_figures(log, names)
         except column_model.ModelError as error:
             raise BenchError(f"{deck}: {error}") from None
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_ngspice(deck, log, names=()):
-    finish_ngspice(start_ngspice(deck, log), deck, log, names)
+    return finish_ngspice(start_ngspice(deck, log), deck, log, names)
+
+
+def run_all(runs, workers=BLOCK_WORKERS):
+    """{deck: CPU seconds} of (deck, log, names) runs, `workers` at a time. The first failure is raised once
+    every started run has ended."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(deck, pool.submit(run_ngspice, deck, log, names)) for deck, log, names in runs]
+        try:
+            return {deck: future.result() for deck, future in futures}
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 def line_shares():
@@ -148,11 +171,6 @@ def write_offsets(parameters, path):
     lines = ["column,before_mv,after_mv"]
     lines += [f"{index},{first * 1e3:.6g},{last * 1e3:.6g}" for index, (first, last) in enumerate(zip(before, after), 1)]
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # transistor calibration
@@ -183,26 +201,23 @@ def main():
         calibration_run = start_ngspice(calibration / "run.sp", calibration / "run.log")
 
         # block runs
-        deck_cpu = {}
+        runs = []
         for name in BLOCK_DECKS:
             deck = folder / f"{name}.sp"
             write_deck(ROOT / "benches" / "model" / f"{name}.sp", deck, header, netlist,
                        line_shares() if name == "array_kick" else ())
-            start = cpu_seconds()
-            run_ngspice(deck, folder / f"{name}.log", column_model.BLOCK_FIGURES[name])
-            deck_cpu[name] = cpu_seconds() - start
+            runs.append((deck, folder / f"{name}.log", column_model.BLOCK_FIGURES[name]))
         for seed in column_model.MISMATCH_SEEDS:
             sample_header = folder / f"header_seed{seed}.spice"
             sample_header.write_text(mismatch_header(header_text, seed))
             deck = folder / f"comparator_seed{seed}.sp"
             write_deck(ROOT / "benches" / "model" / "comparator_trip.sp", deck, sample_header, netlist,
                        [(".param sweep=1", ".param sweep=0")])
-            run_ngspice(deck, folder / f"comparator_seed{seed}.log", column_model.SEED_NAMES)
-        blocks_cpu = cpu_seconds()
+            runs.append((deck, folder / f"comparator_seed{seed}.log", column_model.SEED_NAMES))
+        deck_cpu = run_all(runs)
 
-        finish_ngspice(calibration_run, calibration / "run.sp", calibration / "run.log")
+        calibration_cpu = finish_ngspice(calibration_run, calibration / "run.sp", calibration / "run.log")
         transistor = measure_calibration(calibration)
-        calibration_cpu = cpu_seconds() - blocks_cpu
 
         # model
         parameters = column_model.parameters_from_runs(folder)
@@ -221,9 +236,9 @@ def main():
     if "settle_clocks" in transistor:
         found["transistor_settle_clocks"] = transistor["settle_clocks"]
     found["model_error_mv"] = abs(found["model_residual_mv"] - transistor["residual_signed_mv"])
-    found["cpu_blocks_s"] = blocks_cpu
+    found["cpu_blocks_s"] = sum(deck_cpu.values())
     for name in ARRAY_DECKS:
-        found[f"cpu_{name}_s"] = deck_cpu[name]
+        found[f"cpu_{name}_s"] = deck_cpu[folder / f"{name}.sp"]
     found["cpu_calibration_s"] = calibration_cpu
     for note in parameters.notes:
         print(f"note: {note}")

@@ -228,11 +228,14 @@ The XSPICE devices force ngspice's truncation tolerance to 1. The
 conversion benches set it back to 7 (`set xtrtol=7`), which read a
 reference run's full-scale code (reltol 1e-5) in 60 % of the time, and the
 stale deck sets 3, which reads its reference's code. The calibration and
-powerup benches run at reltol 1e-4 with trtol 2. On the extracted netlist
-trtol 7 stopped in one run of sixty and settled another 72 clocks late, where
-reltol 1e-5 reference runs of both read 167 clocks and 0.2 to 0.4 mV, as
-trtol 2 does (`doc/design_notes.md`). The full-scale bench has no XSPICE
-device and runs at reltol 1e-5.
+powerup benches run at reltol 1e-4 with trtol 4. On the extracted netlist
+trtol 7 stopped in one run of sixty and settled another 72 clocks late, and
+reltol 3e-4 with trtol 4 stopped in one of 32, where trtol 4 at reltol 1e-4
+reads the reltol 1e-5 reference runs of those seeds within one search step
+(`doc/design_notes.md`). The full-scale bench has no XSPICE device and runs
+at reltol 1e-5. Each record is only as long as its case: the first row starts
+two clocks after READY, and the conversion3, range and stale records stop 12
+clocks after their last row's ideal crossing.
 
 ## Bench CPU time
 

@@ -610,6 +610,70 @@ extracted comparator (`signoff sim` of the uncalibrated bench, 20 samples),
 every sample found its trip: -13 mV to +31 mV, sigma 8.97 mV, sample 15 at
 the +31 mV end.
 
+**Solver settings for CI time.** CI took 75 to 80 minutes on 8 cores, and
+half of its CPU time was the calibration bench. A calibration run was
+rerun by hand from its `signoff sim` folder (typical sample 1, extracted
+comparator and pump switches, the record as it was with the row at clock
+200), five runs at a time, with `rusage` after the transient:
+
+| Setting | Settle, residual | CPU | Time points, accepted and rejected |
+| --- | --- | --- | --- |
+| reltol 1e-5, trtol 1 (reference) | 167, 0.4 mV | 636 s | 107729, 25042 |
+| reltol 1e-4, trtol 2 (CI) | 167, 0.4 mV | 312 s | 44238, 15227 |
+| reltol 1e-4, trtol 2, maximum step 2 ns | 167, 0.4 mV | 304 s | 41129, 15077 |
+| reltol 1e-4, trtol 4 | 167, 0.4 mV | 266 s | 37005, 11265 |
+| reltol 1e-4, trtol 4, clock from a tanh of a sine | 167, 0.4 mV | 266 s | 36251, 14639 |
+| reltol 1e-4, trtol 7 | 167, 0.2 mV | 243 s | 32674, 9728 |
+| reltol 3e-4, trtol 4 | 167, 0.2 mV | 196 s | 28191, 8375 |
+
+Every clock costs about 100 time points, even an idle one, and most of them
+fall in the 0.2 ns after each clock edge, where the clock buffer and the
+column logic switch with 5 ps steps. The maximum step and the clock source's
+breakpoints barely matter, so the length of a record in clocks sets its cost.
+On slow_cold samples 3 and 20, whose reltol 1e-5 runs read 167 clocks with
+0.2 and 0.4 mV, reltol 3e-4 with trtol 4 read 167 clocks and 0.2 mV on both
+(191 s and 193 s), and reltol 2e-4 with trtol 4 the same (213 s, 217 s).
+
+reltol 3e-4 with trtol 4 then stopped with a time step too small in slow_cold
+sample 4 of the 60-run check (at 2.48 us, in the trip search, 15 clocks into
+CONV), after 32 runs had read 167 clocks and 0.1 to 0.5 mV. The calibration
+and powerup benches now run at reltol 1e-4 with trtol 4, which read the
+reference within one search step on the two seeds that stopped or settled
+late at trtol 7 (previous note). With the shorter record below, `signoff sim`
+of the 60 calibration runs at this setting settled all at 167 clocks with
+0.2 to 0.4 mV at typical and slow_cold and -0.2 to 0.4 mV at fast_hot, the
+ranges of the CI run of cb965bd at trtol 2, in 229 to 308 s a run (median
+261 s) with seven runs and a few short ones at a time. The reach runs read
+-0.6 and 1.0 mV at slow_cold and -0.4 and 1.0 mV at fast_hot, and the
+powerup runs, with their rows moved to two clocks after READY as well, 0.4,
+0.2 and 0.2 mV, all in 167 clocks, as in that CI run. The model bench read
+model errors of 0.12, 0.10 and 0.25 mV (typical, slow_cold, fast_hot), the
+same as in that run. conversion3 at fast_hot read 255, 128 and 3, range read
+255 and 0 at every corner and stale 128, each with the record stopped after
+its last crossing.
+
+The records were cut to what their cases need. The calibration bench's row
+now starts two clocks after READY instead of at clock 200, and its trip
+search starts 2.4 mV below the trip instead of 4 mV. The conversion, range,
+stale and delay benches start their first row at the same time, and the
+conversion3, range and stale records stop 12 clocks after the last row's
+ideal crossing instead of at the end of its CONV window, where the code
+reads as at the end of the window once two clocks have passed after CROSSED
+rose (`tools/measure.py`). The model bench runs its block decks three at a
+time beside its transistor calibration.
+
+The uncalibrated bench now searches 2 mV a clock, which read sigma 9.33 mV
+over the 20 samples at trtol 1 against 8.97 mV at 1 mV (the rounding of 20
+samples), and runs at trtol 4 instead of the 1 that its probe bridges
+force, where the sigma is 9.20 mV (mean 7.8 mV, -12 to +32 mV). At
+trtol 4, 17 samples read as at trtol 1 and three one step (2 mV) higher;
+reltol 1e-5 runs of those three read 8, 14 and -12 mV, against 10, 16 and
+-12 mV at trtol 4 and 8, 14 and -14 mV at trtol 1, so both agree within one
+step. A run took 27 to 42 s at trtol 4 against 42 to 58 s. At trtol 7 one
+of two samples stopped with a time step too small at a near-balanced
+compare. The delay bench stays at trtol 1, because its slow_cold figure has
+12 ps of margin.
+
 ## Model
 
 **Model and transistors disagree on the history term.** The first cut of the
