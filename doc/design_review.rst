@@ -119,7 +119,9 @@ First review
      - serious
      - Short records, a typical-only uncalibrated bench, cheap rows in the
        analog configurations.
-     - CPU time of every bench is recorded in ``doc/datasheet.md``.
+     - CPU time of every bench is recorded in ``doc/datasheet.md``. CI run
+       of a9bafcc: 61.6 minutes on 8 cores, with the records cut to their
+       cases and the calibration benches at trtol 4.
    * - D9
      - Clock-to-output at slow_cold had no margin with VBIAS at 0.50 V.
      - serious
@@ -229,8 +231,8 @@ notes after the first column landed. Figures are from schematic runs with
      - Every column bench at 20 kohm. With the pulsed window the two
        slow_cold samples that settled at 231 clocks at reltol 1e-5 settle
        at 167, and a schematic run of 20 slow_cold samples settled at 167
-       in all (signoff sim). CI run of cb965bd (extracted, trtol 2): all 60
-       runs at 167 clocks with at most 0.4 mV. In the model (block run
+       in all (signoff sim). CI runs of cb965bd (extracted, trtol 2) and
+       a9bafcc (trtol 4): all 60 runs at 167 clocks with at most 0.4 mV. In the model (block run
        array_kick), half the array deciding one clock before a column moves
        that column by 0.18 to 0.28 uV through the shared ramp and VBIAS.
    * - R5

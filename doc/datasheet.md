@@ -124,8 +124,8 @@ the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 
 ## Results
 
-Figures from the CI run of commit cb965bd (`signoff run`, gear integration,
-`reltol=1e-3`, the calibration benches at `reltol=1e-4` with trtol 2) at the
+Figures from the CI run of commit a9bafcc (`signoff run`, gear integration,
+`reltol=1e-3`, the calibration benches at `reltol=1e-4` with trtol 4) at the
 kit's corners (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, 0 C, wcs
 passives; fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches
 simulate the comparator and the pump switch block from their extracted
@@ -138,7 +138,7 @@ the same netlists. The whole row table is in the README.
 | --- | --- | --- | --- | --- | --- |
 | Residual offset after calibration, 20 samples (0.2 mV search step) | 0.2 to 0.4 mV | 0.2 to 0.4 mV | -0.2 to 0.4 mV | 1.5 mV | extracted |
 | Calibration settled, 20 samples | 167 clocks | 167 clocks | 167 clocks | 200 clocks | extracted |
-| Offset before calibration, 20 samples (1 mV search step) | sigma 8.97 mV, -13 to +31 mV | | | reported only | extracted |
+| Offset before calibration, 20 samples (2 mV search step) | sigma 9.20 mV, -12 to +32 mV | | | reported only | extracted |
 | Offset drift over a 20 us row | | | 0.2 mV (0.05 mV search step) | 0.5 mV | extracted |
 | Clock-to-output delay at 2 mV overdrive | 1.01 ns | 1.99 ns | 0.67 ns | 2 ns | extracted |
 | First-stage time, beside the delay | 0.48 ns | 0.92 ns | 0.31 ns | | extracted |
@@ -199,7 +199,7 @@ lumped at their drivers, with no resistance along the row.
 ## Plots
 
 Written by `make plots` (`tools/datasheet_plots.py`) from the outputs of the
-CI run of cb965bd.
+CI run of a9bafcc.
 
 ![Codes against input level](codes.png)
 
@@ -239,32 +239,35 @@ clocks after their last row's ideal crossing.
 
 ## Bench CPU time
 
-Wall time of each run in the CI run of commit cb965bd, on 8 cores with up to
-8 runs at a time, so each is close to the run's CPU time under that load. The
-model bench runs its transistor calibration beside its block runs, so its
-wall time is about half its CPU time. That whole CI run took 75 minutes (511
-CPU minutes), with the three configurations one after another. The CI run of
-6eeafd2, with them at once, took 80 minutes (571 CPU minutes), every run
-about 12 % slower.
+Wall time of each run in the CI run of commit a9bafcc, on 8 cores with the
+three configurations at once and about 8 runs at a time, so each is close to
+the run's CPU time under that load. The model bench runs its transistor
+calibration beside its block runs, three block runs at a time, so its wall
+time is below its CPU time. That whole CI run took 61.6 minutes: 54 minutes
+for the rows and 7 minutes for the planted faults, which signoff runs last
+with two cores each, so the model bench's three corners take two waves. The
+runs whose records did not change took about 20 % longer than in the CI run
+of cb965bd (conversion5 1568 s against 1296 s), so the machine was slower
+than then.
 
 | Bench | Runs | Time of one run | What it simulates |
 | --- | --- | --- | --- |
-| calibration | 60 | 254 s median, 279 s worst | reset, calibration, a row at clock 200, trip search stopped after the crossing (reltol 1e-4, trtol 2) |
-| uncalibrated | 20 | 69 s median, 83 s worst | VC held by PRESET, a coarse trip search, controls through kit cells |
-| drift | 1 | 1165 s | two rows 20 us apart, trip searches |
-| delay | 3 | 267 s median, 271 s worst | one row, 132 clocks of CONV |
-| conversion5 | 1 | 1296 s | calibration and five rows with the count latches |
-| conversion3 | 3 | 858 s median, 897 s worst | calibration and three rows |
-| model | 3 | 358 s median wall; 245 s of block runs (array_kick 13 s, gate_leakage 2 s, bias_settling 1 s) and 256 s of transistor calibration, CPU | block runs for the model's parameters, one calibration, the model |
-| fullscale | 3 | 360 s median, 372 s worst | one full-scale row of the input network at reltol 1e-5 |
-| reach | 4 | 258 s median, 274 s worst | calibration with 30 mV injected, trip search |
-| powerup, powerup_mid | 3 | 256 to 303 s | reset from VC = 0, calibration, trip search |
-| range | 3 | 534 s median, 572 s worst | calibration and two rows |
-| stale | 1 | 389 s | one row with the nudged column |
-| pump_steps | 3 | 38 s | three pumps, one pulse of each leg each way |
+| calibration | 60 | 207 s median, 249 s worst | reset, calibration, a row two clocks after READY, trip search stopped after the crossing (reltol 1e-4, trtol 4) |
+| uncalibrated | 20 | 32 s median, 38 s worst | VC held by PRESET, a 2 mV a clock trip search, controls through kit cells (trtol 4) |
+| drift | 1 | 1395 s | two rows 20 us apart, trip searches |
+| delay | 3 | 353 s median, 361 s worst | one row, 132 clocks of CONV |
+| conversion5 | 1 | 1568 s | calibration and five rows with the count latches |
+| conversion3 | 3 | 853 s median, 923 s worst | calibration, two rows and the near-dark row to its crossing |
+| model | 3 | 336 s median wall; 265 to 277 s of block runs (array_kick 13 to 15 s, gate_leakage 2 to 3 s, bias_settling 1 s) and 215 to 235 s of transistor calibration, CPU | block runs for the model's parameters, one calibration, the model |
+| fullscale | 3 | 389 s median, 413 s worst | one full-scale row of the input network at reltol 1e-5 |
+| reach | 4 | 225 s median, 235 s worst | calibration with 30 mV injected, trip search |
+| powerup, powerup_mid | 3 | 230 to 271 s | reset from VC = 0, calibration, trip search |
+| range | 3 | 448 s median, 458 s worst | calibration, the row past full scale and the next row to its crossing |
+| stale | 1 | 352 s | one row with the nudged column, to its crossing |
+| pump_steps | 3 | 37 s | three pumps, one pulse of each leg each way |
 | bias_startup | 3 | 1 s | the bias block with 1000 columns of mirror gates |
-| comparator_delay (drawn comparator) | 3 | 48 to 50 s | the extracted comparator alone |
-| pump_steps (drawn pump) | 3 | 102 to 114 s | the extracted pump switches, sources and bias |
-| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults) | 3, 1 and 3 | 37 to 44 s, 1 s, 250 to 261 s | pump_steps, the sequencer bench and the model bench on the patched copies |
-| sequencer, flow | 1 each | under 1 min, 110 s | Icarus benches, stock OpenROAD flow |
+| comparator_delay (drawn comparator) | 3 | 101 to 116 s | the extracted comparator alone |
+| pump_steps (drawn pump) | 3 | 215 to 234 s | the extracted pump switches, sources and bias |
+| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults) | 3, 1 and 3 | 42 to 55 s, under 1 s, 208 to 231 s | pump_steps, the sequencer bench and the model bench on the patched copies |
+| sequencer, flow | 1 each | under 1 min, 123 s | Icarus benches, stock OpenROAD flow |
 | pause (`make review`, outside CI) | 1 | 1296 s (CI run of 8c6b6d5) | calibration, a trip search, 2300 clocks with an idle refresh, a second trip search |

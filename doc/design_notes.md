@@ -674,6 +674,20 @@ of two samples stopped with a time step too small at a near-balanced
 compare. The delay bench stays at trtol 1, because its slow_cold figure has
 12 ps of margin.
 
+The CI run of a9bafcc with these cuts passed in 61.6 minutes on 8 cores,
+with the same figures as the CI run of cb965bd but for the offset before
+calibration (sigma 9.20 mV at 2 mV steps). The machine ran every unchanged
+run about 20 % slower than in that run (conversion5 1568 s against 1296 s,
+drift 1395 s against 1165 s), while a calibration run took 207 s (median of
+60) against 254 s. The rows took 54 minutes and the planted faults 7
+minutes at the end: signoff runs them last with two cores each, so the
+model bench's three corners take two waves of about 3.6 minutes, each set
+by its transistor calibration (the longest block run, comparator_trip, takes
+117 s of CPU). CI is still above the 60-minute bound on a slow machine. The
+next cuts are the 60 calibration runs (208 CPU minutes), conversion3 (44),
+conversion5 and drift (26 and 23, one run each, which also bound the run's
+length from below) and the fault tail.
+
 ## Model
 
 **Model and transistors disagree on the history term.** The first cut of the
