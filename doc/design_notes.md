@@ -730,6 +730,21 @@ halfway, gives 0.55 mV at the gate at typical (1.16 mV at the column), about
 twice the plan's 0.3 mV. It is an estimate: ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
+**The tail of the array at fast_hot (D7).** The 99.9th percentile of one
+array draw moves by about 0.1 mV from one draw of the offsets and the noise
+to the next, so the model's what-ifs were also read as the mean of ten
+draws (seeds 100 to 109), on the block runs of a `signoff sim` of the model
+bench at fast_hot (the same figures as the CI run of a9bafcc). The design as
+it stands reads 1.67 mV (1.57 to 1.81) on that mean, against 1.76 mV for
+the model bench's own draw. With the crossing compare's history term (0.51
+mV) at zero it reads 1.23 mV, at half 1.41 mV; with a majority of three
+compares deciding each trim and refresh cycle 1.43 mV, of five 1.37 mV; with
+both a majority of three and half the history 1.19 mV. The history term is
+the larger share and the same in every column, so a calibration compare
+that sees the conversion's compare rhythm is the first circuit change to
+try, and a vote the second. These are model runs only; no circuit has been
+changed for D7 yet.
+
 **Array effects that a bench column cannot show.** Every column bench hangs
 one column on its own share of each shared line (20 kohm of a 20 ohm VBIAS
 driver and 1 kohm of a 1 ohm ramp driver, for 1000 columns). That gives the
