@@ -745,6 +745,32 @@ that sees the conversion's compare rhythm is the first circuit change to
 try, and a vote the second. These are model runs only; no circuit has been
 changed for D7 yet.
 
+**The crossing compare against VC.** The model's history term is taken at
+VC = 0.45 V only. A copy of `benches/model/comparator_trip.sp` with its
+pattern 2 (the eighth of eight compares on consecutive clocks, after seven
+that see the level 5 mV lower) run at the five VCs of pattern 1 from 0.35 to
+0.55 V, on the extracted comparator of a `signoff sim` of the model bench
+(nominal devices, one run at each corner), read these column-referred trips:
+
+| VC | typical, one compare / crossing compare | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| 0.35 V | 106.18 / 110.37 mV | 146.17 / 152.35 mV | 87.92 / 91.26 mV |
+| 0.40 V | 48.64 / 50.67 mV | 56.51 / 58.98 mV | 43.06 / 44.89 mV |
+| 0.45 V | 4.04 / 4.40 mV | 3.15 / 3.39 mV | 4.41 / 4.93 mV |
+| 0.50 V | -30.40 / -31.33 mV | -30.59 / -31.81 mV | -28.59 / -29.20 mV |
+| 0.55 V | -56.40 / -58.31 mV | -50.99 / -53.08 mV | -56.34 / -57.93 mV |
+
+The crossing compare's trip is 3 to 4.4 % larger than the single compare's
+at every VC away from VBIAS, at every corner (2.1 to 2.8 % at fast_hot above
+VBIAS). Calibration nulls the single compare's trip, so a column whose
+offset VC has compensated is left with about 4 % of the compensated part in
+conversion: the proportional residual that the reach runs show (-0.6 and
+1.0 mV at -30 and +30 mV injected at slow_cold). The share does not depend
+on the sign of VC - VBIAS, so it scales the whole trip (the input's path to
+the comparator or the first stage's gain in a run of compares) rather than
+the compensation pair alone. This study deck is not yet in the project, and
+no circuit has been changed for it.
+
 **Array effects that a bench column cannot show.** Every column bench hangs
 one column on its own share of each shared line (20 kohm of a 20 ohm VBIAS
 driver and 1 kohm of a 1 ohm ramp driver, for 1000 columns). That gives the
