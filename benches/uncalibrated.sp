@@ -46,8 +46,8 @@ aprobe [clk_a conv_a crossed_a] [clk conv crossed] probe
 .control
 * trtol 4, not the 1 that the probe bridges force: the 20 samples read as at
 * trtol 1 or one search step higher, within one step of reltol 1e-5 runs of the
-* three that moved, in 60 % of the time. trtol 7 stopped at a near-balanced
-* compare.
+* three that moved, in about two thirds of the time. trtol 7 stopped at a
+* near-balanced compare.
 set xtrtol=4
 save v(crossed_a) v(clk_a)
 stop when time > $&tstart when v(crossed_a) > 0.6 when v(clk_a) < 0.3

@@ -282,10 +282,13 @@ def test_slow_input_moves_the_trip_part_way():
 
 # bench's own checks
 
+def write_test_deck(path, body):
+    path.write_text("* test deck\nv1 a 0 1\nr1 a 0 1k\n" + body + "\n.end\n")
+    return path
+
+
 def run_deck(folder, body, names):
-    deck = folder / "deck.sp"
-    deck.write_text("* test deck\nv1 a 0 1\nr1 a 0 1k\n" + body + "\n.end\n")
-    model_bench.run_ngspice(deck, folder / "deck.log", names)
+    model_bench.run_ngspice(write_test_deck(folder / "deck.sp", body), folder / "deck.log", names)
 
 
 def test_bench_reads_a_good_run(tmp_path):
@@ -389,22 +392,19 @@ def test_bench_timing_matches_the_calibration_deck():
     assert params["trow"] == pytest.approx(model.BENCH_ROW_START)
 
 
+def block_runs(folder, second_body, second_names):
+    """A good run printing twice_mv and a second one of the given body."""
+    first = write_test_deck(folder / "good.sp", '.control\nop\necho "twice_mv = 2"\n.endc')
+    second = write_test_deck(folder / "second.sp", second_body)
+    return [(first, folder / "good.log", ["twice_mv"]), (second, folder / "second.log", second_names)]
+
+
 def test_block_runs_at_once_give_their_own_cpu(tmp_path):
-    runs = []
-    for name, body in (("good", '.control\nop\necho "twice_mv = 2"\n.endc'), ("also", '.control\nop\necho "once_mv = 1"\n.endc')):
-        deck = tmp_path / f"{name}.sp"
-        deck.write_text("* test deck\nv1 a 0 1\nr1 a 0 1k\n" + body + "\n.end\n")
-        runs.append((deck, tmp_path / f"{name}.log", ["twice_mv"] if name == "good" else ["once_mv"]))
-    cpu = model_bench.run_all(runs, workers=2)
-    assert set(cpu) == {tmp_path / "good.sp", tmp_path / "also.sp"}
+    cpu = model_bench.run_all(block_runs(tmp_path, '.control\nop\necho "once_mv = 1"\n.endc', ["once_mv"]), workers=2)
+    assert set(cpu) == {tmp_path / "good.sp", tmp_path / "second.sp"}
     assert all(seconds >= 0 for seconds in cpu.values())
 
 
 def test_one_failed_block_run_fails_them_all(tmp_path):
-    runs = []
-    for name, body in (("good", '.control\nop\necho "twice_mv = 2"\n.endc'), ("bad", 'x1 a 0 nosuch\n.control\nop\n.endc')):
-        deck = tmp_path / f"{name}.sp"
-        deck.write_text("* test deck\nv1 a 0 1\nr1 a 0 1k\n" + body + "\n.end\n")
-        runs.append((deck, tmp_path / f"{name}.log", ["twice_mv"]))
     with pytest.raises(model_bench.BenchError, match="exit status 1"):
-        model_bench.run_all(runs, workers=2)
+        model_bench.run_all(block_runs(tmp_path, 'x1 a 0 nosuch\n.control\nop\n.endc', ["twice_mv"]), workers=2)
