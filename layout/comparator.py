@@ -34,8 +34,8 @@ DEVICES = {
     # gate charge balance
     "xm_ck3n": ("nmos", "clkn", "clkc", "vss", 0.5, 0.13, 1),
     "xm_ck3p": ("pmos", "clkn", "clkc", "vdd", 2.0, 0.13, 1),
-    "xm_balp": ("pmos", "clkn", "gp", "clkn", 2.5, 0.3, 5),
-    "xm_baln": ("pmos", "clkn", "gn", "clkn", 2.5, 0.3, 5),
+    "xm_balp": ("pmos", "clkn", "gp", "clkn", 4.5, 0.3, 5),
+    "xm_baln": ("pmos", "clkn", "gn", "clkn", 4.5, 0.3, 5),
 
     # compensation reference hold
     "xm_swref": ("nmos", "vref", "sample", "vbias", 0.7, 0.3, 1),

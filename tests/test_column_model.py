@@ -61,7 +61,7 @@ def test_noise_spreads_the_array():
 
 def write_runs(folder):
     trips = {250: 160.0, 350: 80.0, 400: 40.0, 450: 3.0, 500: -30.0, 550: -55.0, 650: -80.0}
-    lines = [f"trip_one_vc{vc}_mv = {value}" for vc, value in trips.items()] + ["trip_run_vc450_mv = 3.2"]
+    lines = [f"trip_one_vc{vc}_mv = {value}" for vc, value in trips.items()] + ["vc_null_mv = 454.5", "trip_run_null_mv = 0.2"]
     (folder / "comparator_trip.log").write_text("Circuit: model\n" + "\n".join(lines) + "\n")
     (folder / "sampler_ratio.log").write_text("divider_ratio = 0.47\n")
     (folder / "comparator_noise.log").write_text("integration_ns = 0.26\nnoise_gate_uv = 300\n")
@@ -408,3 +408,18 @@ def test_block_runs_at_once_give_their_own_cpu(tmp_path):
 def test_one_failed_block_run_fails_them_all(tmp_path):
     with pytest.raises(model_bench.BenchError, match="exit status 1"):
         model_bench.run_all(block_runs(tmp_path, 'x1 a 0 nosuch\n.control\nop\n.endc', ["twice_mv"]), workers=2)
+
+
+def test_calibration_deck_has_the_fine_search(tmp_path):
+    deck = tmp_path / "run.sp"
+    model_bench.calibration_deck(deck, "header.spice", "cells.spice")
+    text = deck.read_text()
+    assert ".param trip_slope=0.05m trip_level=2.4m" in text
+    assert ".tran 0.5n {trow+220*period}" in text
+    assert "trip_slope=0.2m" not in text
+
+
+def test_calibration_deck_without_its_search_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "FINE_SEARCH", [(".param trip_slope=0.3m", ".param trip_slope=0.05m")])
+    with pytest.raises(model_bench.BenchError, match="trip_slope=0.3m"):
+        model_bench.calibration_deck(tmp_path / "run.sp", "header.spice", "cells.spice")

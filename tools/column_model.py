@@ -104,7 +104,7 @@ def interpolate(x, points):
 class Parameters:
     divider: float                 # a = dV(GP)/dV(column)
     trip_table: list               # [(VC, trip after one compare, column-referred)], nominal devices
-    history: float                 # trip of a conversion's crossing compare less trip after one compare, gate-referred
+    history: float                 # trip of a trip search's crossing compare where one compare balances, gate-referred
     offset_sigma: float            # random gate-referred offset, one sigma
     steps: dict                    # {(leg, direction): [(VC, signed VC change of a one-clock window)]}
     droop: list                    # [(VC, dVC/dt in V/s with the pump idle)]
@@ -124,7 +124,7 @@ SETTLING_US = (20, 50, 100, 150, 200, 300, 400, 500, 600, 800, 1000, 1200, 1500,
 LEAK_MV = (50, 60, 75, 100, 125, 150, 200, 250, 300, 350, 400, 450)
 
 # figures that each block run must print
-TRIP_NAMES = [f"trip_one_vc{vc}_mv" for vc in TRIP_VCS] + ["trip_run_vc450_mv"]
+TRIP_NAMES = [f"trip_one_vc{vc}_mv" for vc in TRIP_VCS] + ["vc_null_mv", "trip_run_null_mv"]
 SEED_NAMES = ["trip_one_vc450_mv"]
 PUMP_NAMES = [f"pump{level}_{name}" for level in range(1, VC_LEVELS + 1)
               for name in ["vc_mv", "droop_mv_per_us"] + [f"{leg}_{way}_mv" for leg in LEGS for way in ("up", "down")]]
@@ -152,7 +152,7 @@ def parameters_from_runs(folder, seeds=MISMATCH_SEEDS):
 
     trips = read_figures(folder / "comparator_trip.log", TRIP_NAMES)
     table = [(vc / 1000, trips[f"trip_one_vc{vc}_mv"] * 1e-3) for vc in TRIP_VCS]
-    history = ratio * (trips["trip_run_vc450_mv"] - trips["trip_one_vc450_mv"]) * 1e-3
+    history = ratio * trips["trip_run_null_mv"] * 1e-3
 
     samples = [read_figures(folder / f"comparator_seed{seed}.log", SEED_NAMES)["trip_one_vc450_mv"] * 1e-3
                for seed in seeds]

@@ -23,6 +23,12 @@ TIMEOUT = 900
 BLOCK_WORKERS = 3
 OFFSETS_FILE = "column_offsets.csv"
 
+# The transistor calibration's trip search rises 0.05 mV a clock, a quarter of the calibration bench's step,
+# so that the model is compared with a residual read to 0.05 mV. Its record runs 160 clocks into CONV
+# (-2.4 to +5.6 mV), and it stops at the crossing as the bench does.
+FINE_SEARCH = [(".param trip_slope=0.2m trip_level=2.4m", ".param trip_slope=0.05m trip_level=2.4m"),
+               (".tran 0.5n {trow+140*period}", ".tran 0.5n {trow+220*period}")]
+
 # VC of the transistor calibration on the deck's 0.5 ns print step, about 250 kB. linearize fills its
 # grid out to the analysis' stop time, past where the stop condition ended the run, so the record is
 # cut at the run's last point, and setscale pairs the cut vector with the cut time vector.
@@ -93,7 +99,7 @@ def calibration_deck(target, header, netlist):
     (folder / "rig.inc").write_text(rig.replace("$ROOT/build/column_bench", "./cosim"))
     text = (ROOT / "benches" / "calibration.sp").read_text()
     swaps = [(".include ../cells/column.sp", f".include \"{ROOT / 'cells' / 'column.sp'}\""),
-             (".include lib/rig.inc", ".include rig.inc")]
+             (".include lib/rig.inc", ".include rig.inc")] + FINE_SEARCH
     for name in ("lines", "rows"):
         swaps.append((f".include lib/{name}.inc", f".include \"{ROOT / 'benches' / 'lib' / (name + '.inc')}\""))
     for old, new in swaps:

@@ -89,6 +89,40 @@ doubled (0.35 against 0.18 at VBIAS, typical, `comparator_offset.sp`), which
 gives the reach. The full-scale row stays 1.22 LSB early at fast_hot, so the
 row fullscale_error is open.
 
+**Crossing compare later than a calibration compare: the kick left on the
+column line.** With the balance copies at 2.5 um a conversion's crossing
+compare tripped 0.24 to 0.63 mV (column-referred) later than the lone
+compare after a sample that calibration nulls, the same in every column. It
+set the middle of the model's array (the D7 row missed at fast_hot, 1.76 mV).
+The copies swap most of the input device's channel charge but not all, so
+GP still moves by a few mV while the clock is high, and part of that reaches
+the column line through CS. The line gives it back with its own time
+constant (5 kohm and 1 pF, about 5.8 ns), so each compare starts with what
+the one before left, while the compare of a calibration cycle has none
+before it. Copies of `benches/model/comparator_trip.sp` at VC 0.45 V, one
+compare at the eighth clock with none before it against the eighth of
+eight with seven 3.1 mV (1 LSB) below, give the term:
+
+| Balance copies, W (ng = 5, L = 0.3 um) | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| 2.0 um | 0.53 mV | | |
+| 2.5 um (was drawn) | 0.41 mV | 0.26 mV | 0.63 mV |
+| 3.0 um | 0.31 mV | | |
+| 3.5 um | 0.19 mV | | |
+| 4.0 um | 0.08 mV | 0.03 mV | 0.18 mV |
+| 4.5 um (drawn now) | -0.03 mV | -0.05 mV | 0.04 mV |
+| 5.0 um | -0.15 mV | | |
+
+These are schematic runs. On the extracted comparator at 2.5 um the same case
+reads 0.40 mV at typical against 0.41 in the schematic, and with the column
+line at 100 ohm it reads 0.003 mV, so the line alone carries the term. The
+copies are now 4.5 um, 0.9 of the input device's area. The comparator keeps
+its outline (21.12 um by 29.25 um), passes DRC and LVS, and its configuration
+reads 1.74 ns at slow_cold (1.75 before). The cost is gate area on GP and GN:
+the fully inverted copies tunnel while the clock is low, and the model's
+full-scale drift at fast_hot rises from 1.28 to 1.45 LSB (model bench at
+fast_hot, `signoff sim`), on a row that is already open.
+
 ## Charge pump and bias
 
 **NMOS mirror followed VC.** The long halo NMOS gained 18 % to 20 % of current
@@ -688,6 +722,18 @@ next cuts are the 60 calibration runs (208 CPU minutes), conversion3 (44),
 conversion5 and drift (26 and 23, one run each, which also bound the run's
 length from below) and the fault tail.
 
+**Trapezoidal integration rejected for the calibration bench.** With the
+4.5 um balance copies, `method=trap` (reltol 1e-4, trtol 4) took about a
+fifth less CPU time than gear (155 against 198 s at typical sample 3, 168
+against 212 s at fast_hot sample 2) and settled every fast_hot sample at 167
+clocks, but its readings wandered: of the 20 fast_hot samples 9 read as with
+gear, 9 one 0.2 mV step away and 2 two steps away. reltol 1e-5 gear runs of
+those two read -0.4 and -0.6 mV, against -0.2 and -0.4 mV with gear and
++0.2 and 0.0 mV with trap at reltol 1e-4, so trap missed the reference by
+three steps where gear misses by one. At typical sample 3 and slow_cold
+sample 5 the reference, gear and trap read 0.0, 0.0 and -0.2 mV, and 0.0 mV
+for all three. The bench stays on gear.
+
 ## Model
 
 **Model and transistors disagree on the history term.** The first cut of the
@@ -742,8 +788,11 @@ compares deciding each trim and refresh cycle 1.43 mV, of five 1.37 mV; with
 both a majority of three and half the history 1.19 mV. The history term is
 the larger share and the same in every column, so a calibration compare
 that sees the conversion's compare rhythm is the first circuit change to
-try, and a vote the second. These are model runs only; no circuit has been
-changed for D7 yet.
+try, and a vote the second. These were model runs. The circuit change that
+followed made the crossing compare's history vanish rather than the
+calibration compare see it: the balance copies went from 2.5 to 4.5 um (see
+the Comparator section), after which D7 reads 1.03, 0.78 and 1.33 mV at
+typical, slow_cold and fast_hot (table in the next paragraph but one).
 
 **The crossing compare against VC.** The model's history term is taken at
 VC = 0.45 V only. A copy of `benches/model/comparator_trip.sp` with its
@@ -762,14 +811,99 @@ that see the level 5 mV lower) run at the five VCs of pattern 1 from 0.35 to
 
 The crossing compare's trip is 3 to 4.4 % larger than the single compare's
 at every VC away from VBIAS, at every corner (2.1 to 2.8 % at fast_hot above
-VBIAS). Calibration nulls the single compare's trip, so a column whose
-offset VC has compensated is left with about 4 % of the compensated part in
-conversion: the proportional residual that the reach runs show (-0.6 and
-1.0 mV at -30 and +30 mV injected at slow_cold). The share does not depend
-on the sign of VC - VBIAS, so it scales the whole trip (the input's path to
-the comparator or the first stage's gain in a run of compares) rather than
-the compensation pair alone. This study deck is not yet in the project, and
-no circuit has been changed for it.
+VBIAS). The share does not depend on the sign of VC - VBIAS, so it scales
+the whole trip.
+
+**The share is the input step's settling, not the compare rhythm.** More
+copies of that deck at typical, VC 0.35 V (extracted comparator with the
+balance copies at 2.5 um), moved one thing at a time:
+
+| Case | trip |
+| --- | --- |
+| one compare 4.5 ns after the step (pattern 1) | 106.18 mV |
+| one compare 74.5 ns after the step, none before it | 110.07 mV |
+| one compare 10 ns after the step, SAMPLE 15 ns before it | 108.74 mV |
+| one compare 4.5 ns after the step, SAMPLE 25 ns before it | 106.06 mV |
+| eighth of eight compares, seven at 5 mV below (pattern 2) | 110.37 mV |
+| the same, seven at 20 mV below | 109.89 mV |
+| the same, seven at 20 mV above, deciding high | 112.76 mV |
+| one compare 4.5 ns after the step, column line 100 ohm | 109.60 mV |
+| one compare 74.5 ns after the step, column line 100 ohm | 110.09 mV |
+
+A lone compare long after the step trips where the crossing compare does, so
+the 4 % is the time from the step to the compare. A 100 mV ramp-line step
+with the comparator idle shows why: GP moves by 0.4833 of the ramp 4.5 ns
+after the step and by 0.4675 once settled, because the step also kicks the
+column line through CS, and that line (5 kohm, 1 pF) gives the charge back
+with a time constant of about 5.8 ns. With the column line at 100 ohm the
+share falls to 0.4 %.
+
+The calibration bench injects its offset as exactly such a step, on the ramp
+line each time SAMPLE falls, so its calibration compares see 1.034 times the
+injected offset and its conversion sees it once. That gives the residual of
+about 3 % of the injected offset that the reach runs read (-0.6 and +1.0 mV
+at -30 and +30 mV at slow_cold). A column's own offset is a threshold
+difference that every compare sees alike. The 20 typical samples of the CI
+run of a9bafcc read -12 to +32 mV before calibration and 0.2 to 0.4 mV after
+it, sample 15 (+32 mV before) 0.2 mV, where 3 % would leave about 1.2 mV.
+The reach rows at -50 and +50 mV therefore need an injected offset that
+every compare sees alike, before their figures can tell a limit of the
+circuit. The reach deck is unchanged so far.
+
+**History taken where the columns sit, and read finely.** Pattern 2 of
+`comparator_trip.sp` stepped the level up by 5 mV on the clock before the
+crossing compare, so its trip carried part of that step's settling (above)
+as well as the kick of the compares before it, and it was taken at
+VC = 0.45 V, where a lone compare trips 4 to 6 mV away from balance. With the
+balance copies at 4.5 um, copies of the deck at fast_hot and VC 0.45 V read
+the crossing compare's history as 0.11 mV with the seven compares before it
+0.2 mV lower, 0.06 mV at 2 mV lower, -0.02 mV at 5 mV and -0.17 mV at 10 mV
+lower, about 3 % of the last step. The deck now first finds the VC at which
+a lone compare after a sample balances with both inputs still (bisection of
+VC, 14 steps), and there finds the crossing compare of a trip search whose
+ramp rises 0.05 mV a clock, so that its trip is the history itself:
+
+| | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| VC where a lone compare balances | 457.76 mV | 455.59 mV | 459.26 mV |
+| crossing compare's trip there (history) | 0.018 mV | 0.011 mV | 0.016 mV |
+| old pattern 2 less pattern 1 at 0.45 V | 0.074 mV | 0.024 mV | 0.097 mV |
+
+The first version of the new deck read 0.25 to 0.34 mV. Its decision was
+measured at the exact stop time of each transient, where ngspice reports
+`out of interval`, so the vector was missing and the bisection went one way
+every time. Decisions are now read 0.5 ns before the stop, as pattern 1
+reads them. The deck takes about 158 s of CPU time against 117 s before.
+
+The model bench's transistor calibration now searches its trip at 0.05 mV a
+clock (from 2.4 mV below, 160 clocks of CONV), against 0.2 mV in the
+calibration bench. On the same runs (`signoff sim` of the model bench, 4.5
+um copies) the 0.2 mV search read 0.0, 0.0 and -0.4 mV at typical,
+slow_cold and fast_hot, and the 0.05 mV search reads 0.05, -0.10 and -0.30
+mV. A reltol 1e-5, trtol 1 run of the fast_hot calibration read -0.4 mV on
+the 0.2 mV search, as the CI settings do.
+
+| `signoff sim` of the model bench | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| model residual | -0.031 mV | -0.054 mV | 0.125 mV |
+| transistor residual (0.05 mV search) | 0.05 mV | -0.10 mV | -0.30 mV |
+| model_error_mv (at most 0.5) | 0.081 | 0.046 | 0.425 |
+| decision_noise_offset, D7 (at most 1.5 mV) | 1.03 mV | 0.78 mV | 1.33 mV |
+| fpn_sigma | 0.098 LSB | 0.079 LSB | 0.124 LSB |
+| transistor calibration, CPU | 267 s | 278 s | 308 s |
+
+At fast_hot the model is still 0.43 mV above the transistors, which is most
+of the 0.5 mV allowed. Part of it is where the dither stops: the column's
+last refresh leaves VC at 460.54 mV, inside its dither of 460.33 to 460.59
+mV, and the model's at 459.72 mV. The rest is not found yet. The block deck
+puts the balance point of a lone compare at 459.26 mV, about 1.2 mV of VC
+(0.8 mV at the column) below the column's, and its crossing compare at VC
+460.5 mV trips at -0.87 mV where the column reads -0.30 mV, so the column's
+crossing compare sits about 0.3 mV lower, against its own calibration
+compare, than the deck's does. Moving the column's trip search changed its
+reading by at most one 0.2 mV step (-0.2 to -0.4 mV: search level 1.2 and
+4.8 mV, the column's step 12 clocks later, a 0.1 mV search, ramp and column
+lines at 100 ohm), so neither the column line nor the search makes it.
 
 **Array effects that a bench column cannot show.** Every column bench hangs
 one column on its own share of each shared line (20 kohm of a 20 ohm VBIAS
