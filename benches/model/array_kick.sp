@@ -1,6 +1,6 @@
 * model block run: kick of a deciding column on its share of the ramp and VBIAS lines, and a held column's pickup from VBIAS
 
-.param period=10n col_r=5k overdrive=30m
+.param period=10n col_r=5k overdrive=100m
 * The model bench sets both shares from the array drivers that the datasheet states.
 .param ramp_r=1k vbias_r=20k
 
@@ -29,9 +29,10 @@ rvbias_held vbias_src_held vbias_held {vbias_r}
 xcvbias_held vbias_held 0 cap_cmim w=20u l=20u
 
 * column lines, stepped apart after the sample so that one column decides high and one low
-* The steps are 30 mV, because with 10 mV the high column decided low once CS
-* was a quarter of its size. The ramp's kick grows with the step, so its figure
-* is an upper bound for columns that cross one LSB apart.
+* The steps are 100 mV, because with 10 mV, and with 30 mV once the balance
+* copies were 4.5 um, the high column decided low when CS was a quarter of its
+* size. The ramp's kick grows with the step, so its figure is an upper bound
+* for columns that cross one LSB apart.
 vcol_high col_src_high 0 pwl(0 0.9 30n 0.9 31n {0.9+overdrive})
 vcol_low col_src_low 0 pwl(0 0.9 30n 0.9 31n {0.9-overdrive})
 rcol_high col_src_high col_high {col_r}

@@ -86,7 +86,7 @@ high and two low, in the rhythm of the refresh cycles.
 | Block | File | Contents |
 | --- | --- | --- |
 | sampler | `cells/sampler.sp` | CR and CS of 150 fF and CB of 300 fF (cap_cmim), two 0.7 um / 0.3 um NMOS switches to VBIAS |
-| comparator | `cells/comparator.sp` | PMOS-input double-tail latch (input pair 5 um / 0.3 um), PMOS compensation pair (3 um / 0.5 um) sharing the clocked tail, the compensation reference held on 300 fF, tail reset, gate charge balance, latch sources precharged while the clock is low, SR latch and output driver |
+| comparator | `cells/comparator.sp` | PMOS-input double-tail latch (input pair 5 um / 0.3 um), PMOS compensation pair (3 um / 0.5 um) sharing the clocked tail, the compensation reference held on 300 fF, tail reset, gate charge balance (4.5 um / 0.3 um copies), latch sources precharged while the clock is low, SR latch and output driver |
 | pump_sources | `cells/pump_sources.sp` | the long mirror devices of the trim (IP/4), fine (IP) and coarse (8 IP) legs from VBN and VBP |
 | pump_switches | `cells/pump_switches.sp` | two equal cascodes a leg, to VC and to VIDLE, with gate drivers from VCAS, preset switch, 1 pF hold capacitor |
 | column_logic | `cells/column_logic.sp` | clock gating, DEC clear, pump gating, CROSSED with its arming latch, latch enable |
@@ -110,7 +110,12 @@ with the copy rather than drawn through the input network. Without it, GP rose
 by about 47 mV for each high phase, the column line's RC carried part of that
 into the next compare, and the trip after one compare differed from the trip
 in continuous conversion by about 1.5 mV at the column, which calibration
-cannot see. For the same reason the sources of the latch NMOS are precharged
+cannot see. The copies have 0.9 of the input device's area (4.5 um against
+5 um, both 0.3 um long). At that size the few mV that GP still moves in a
+compare no longer reach the next compare through the column line, so a
+conversion's crossing compare trips where the lone compare of a calibration
+cycle does. With half the area it tripped 0.24 to 0.63 mV later in every
+column. For the same reason the sources of the latch NMOS are precharged
 to VDD while the clock is low: left floating, they kept the last decision,
 and on the drawn comparator a conversion's trip then lay 2.8 mV from the
 trip that calibration had nulled.
@@ -124,7 +129,7 @@ the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 
 ## Results
 
-Figures from the CI run of commit a9bafcc (`signoff run`, gear integration,
+Figures from the CI run of commit 40a3d06 (`signoff run`, gear integration,
 `reltol=1e-3`, the calibration benches at `reltol=1e-4` with trtol 4) at the
 kit's corners (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, 0 C, wcs
 passives; fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches
@@ -136,42 +141,48 @@ the same netlists. The whole row table is in the README.
 
 | Figure | typical | slow_cold | fast_hot | Limit | Source |
 | --- | --- | --- | --- | --- | --- |
-| Residual offset after calibration, 20 samples (0.2 mV search step) | 0.2 to 0.4 mV | 0.2 to 0.4 mV | -0.2 to 0.4 mV | 1.5 mV | extracted |
+| Residual offset after calibration, 20 samples (0.2 mV search step) | -0.2 to 0.2 mV | 0.0 to 0.2 mV | -0.4 to 0.0 mV | 1.5 mV | extracted |
 | Calibration settled, 20 samples | 167 clocks | 167 clocks | 167 clocks | 200 clocks | extracted |
-| Offset before calibration, 20 samples (2 mV search step) | sigma 9.20 mV, -12 to +32 mV | | | reported only | extracted |
+| Offset before calibration, 20 samples (2 mV search step) | sigma 9.50 mV, mean 9.2 mV, -12 to +34 mV | | | reported only | extracted |
 | Offset drift over a 20 us row | | | 0.2 mV (0.05 mV search step) | 0.5 mV | extracted |
-| Clock-to-output delay at 2 mV overdrive | 1.01 ns | 1.99 ns | 0.67 ns | 2 ns | extracted |
-| First-stage time, beside the delay | 0.48 ns | 0.92 ns | 0.31 ns | | extracted |
+| Clock-to-output delay at 2 mV overdrive | 1.00 ns | 1.96 ns | 0.68 ns | 2 ns | extracted |
+| First-stage time, beside the delay | 0.47 ns | 0.91 ns | 0.31 ns | | extracted |
 | Codes at five levels (6, 64, 128, 192, 249 read) | 0.6 LSB | | | 1 LSB | extracted |
-| Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 1 LSB | extracted |
-| Full-scale row, crossing error before rounding (reltol 1e-5) | 0.16 LSB | 0.02 LSB | 1.09 LSB | 1 LSB, missed | extracted |
-| Column power while converting | 48.3 uW | | | 60 uW | extracted |
-| Model residual offset against the transistor calibration | 0.12 mV (0.28 against 0.4) | 0.10 mV (0.30 against 0.2) | 0.25 mV (0.45 against 0.2) | 0.5 mV | model |
-| Model, 99.9th percentile over 1000 columns (D7) | 1.22 mV | 0.90 mV | 1.76 mV | 1.5 mV, missed | model |
-| Model, fixed-pattern offset sigma over 1000 columns | 0.098 LSB | 0.077 LSB | 0.123 LSB | 0.25 LSB (stretch) | model |
-| Model, crossing drift of a full-scale row | 0.16 LSB | 0.03 LSB | 1.28 LSB | | model |
-| Model, INL and DNL (endpoint fit) | 0.04, 0.001 LSB | 0.008, 0.0001 LSB | 0.46, 0.017 LSB | | model |
+| Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 1 LSB (254, 128, 3) | 1 LSB | extracted |
+| Full-scale row, crossing error before rounding (reltol 1e-5) | 0.21 LSB | 0.03 LSB | 1.38 LSB | 1 LSB, missed | extracted |
+| Column power while converting | 49.7 uW | | | 60 uW | extracted |
+| Model residual offset against the transistor calibration (0.05 mV search step) | 0.08 mV (-0.03 against 0.05) | 0.05 mV (-0.05 against -0.10) | 0.42 mV (0.12 against -0.30) | 0.5 mV | model |
+| Model, 99.9th percentile over 1000 columns (D7) | 1.03 mV | 0.78 mV | 1.33 mV | 1.5 mV | model |
+| Model, fixed-pattern offset sigma over 1000 columns | 0.098 LSB | 0.079 LSB | 0.124 LSB | 0.25 LSB (stretch) | model |
+| Model, crossing drift of a full-scale row | 0.19 LSB | 0.03 LSB | 1.45 LSB | | model |
+| Model, INL and DNL (endpoint fit) | 0.05, 0.001 LSB | 0.010, 0.0002 LSB | 0.47, 0.017 LSB | | model |
 | Pump steps, up against down, VC 0.35 to 0.55 V, column | 1.04 | 1.06 | 1.07 | 1.2 | extracted switches |
 | Pump steps, up against down, pump configuration | 1.06 | 1.09 | 1.09 | 1.2 | extracted pump |
 | Bias start-up, pump currents within 1 % | 0.83 ms | 1.08 ms | 0.65 ms | 1.5 ms | schematic |
 | Comparator delay at 2 mV, block alone | 0.86 ns | 1.75 ns | 0.56 ns | 2 ns | extracted |
 
 The model's decision noise is an estimate from .noise of the comparator
-(1.05, 0.86 and 1.27 mV rms at the column), because ngspice has no periodic
+(1.07, 0.87 and 1.30 mV rms at the column), because ngspice has no periodic
 noise analysis. At fast_hot it is five times the trim step, so the final
-dither walks at random and 4 of 1000 model columns end beyond 1.5 mV. The
-model's crossing drift holds only the leakage into the held gates, from an
-operating-point block run, and reads 0.2 LSB above the full-scale bench at
-fast_hot. Column power rose from 26.3 uW (schematic, CI run of 0443889) to
-48.3 uW with the extracted wiring, the latch-source precharge and the
-comparator's wider clock and latch devices; their shares have not been
-measured.
+dither walks at random and 1 of 1000 model columns ends beyond 1.5 mV. The
+model's crossing compare trips 0.02 mV from balance at every corner (its
+history term, from the block run of a trip search at the VC where a lone
+compare balances), so the array is centred on the calibration's null. The
+model is compared with a transistor calibration whose trip search rises
+0.05 mV a clock. At fast_hot the two differ by 0.42 mV of the 0.5 mV
+allowed, and about 0.3 mV of that is not yet explained (`doc/design_notes.md`).
+The model's crossing drift holds only the leakage into the held gates, from
+an operating-point block run, and reads 0.07 LSB above the full-scale bench
+at fast_hot. Column power rose from 26.3 uW (schematic, CI run of 0443889)
+to 48.3 uW with the extracted wiring, the latch-source precharge and the
+comparator's wider clock and latch devices, and to 49.7 uW with the larger
+balance copies; the shares have not been measured.
 
 The design-review cases from the same run (extracted): 30 mV of column
-offset injected either way calibrated out to -0.6 and 1.0 mV at slow_cold
-and -0.4 and 1.0 mV at fast_hot, each in 167 clocks (D6); a one-clock reset
-from VC = 0 and GN = 0 left 0.4 mV at typical and 0.2 mV at slow_cold, and a
-second one-clock reset in the middle of the descent 0.2 mV, all in 167
+offset injected either way calibrated out to -0.8 and 0.8 mV at slow_cold
+and -0.8 and 0.4 mV at fast_hot, each in 167 clocks (D6); a one-clock reset
+from VC = 0 and GN = 0 left -0.2 mV at typical and 0.0 mV at slow_cold, and a
+second one-clock reset in the middle of the descent 0.0 mV, all in 167
 clocks (D4); a row past full scale read 255 and the next row, 10 mV above the
 reset level, read 0 at every corner (D3, R1); the stale-decision row read 128
 (D1). The first row after a pause of 2300 clocks with one idle refresh read
@@ -185,11 +196,11 @@ column's share of each array driver as the conditions above state.
 
 | Case | typical | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Half the array crossing one clock earlier, error of a later column (ramp and VBIAS kicks) | 0.21 uV | 0.18 uV | 0.28 uV |
-| rst_n released 1.5 ms after the supply: nominal residual, 99.9th percentile | 0.28, 1.22 mV | 0.28, 0.87 mV | 0.45, 1.76 mV |
-| rst_n released 0.2 ms after the supply: fine down current, nominal residual | 12 %, -42.9 mV | 0.1 %, -33.1 mV | 50 %, -22.6 mV |
-| One idle refresh with the input moving by 1 LSB or more: trip shift | 0.47 mV | 0.30 mV | 0.40 mV |
-| The same column after the next row's own refresh | 0.00 mV | -0.02 mV | 0.15 mV |
+| Half the array crossing one clock earlier, error of a later column (ramp and VBIAS kicks) | -0.02 uV | -0.07 uV | 0.06 uV |
+| rst_n released 1.5 ms after the supply: nominal residual, 99.9th percentile | -0.03, 1.03 mV | 0.08, 0.78 mV | 0.12, 1.33 mV |
+| rst_n released 0.2 ms after the supply: fine down current, nominal residual | 12 %, -40.5 mV | 0.1 %, -31.0 mV | 50 %, -20.8 mV |
+| One idle refresh with the input moving by 1 LSB or more: trip shift | 0.46 mV | 0.29 mV | 0.40 mV |
+| The same column after the next row's own refresh | 0.00 mV | -0.01 mV | -0.17 mV |
 
 A refresh can move VC by at most its four trim steps, so a moving input
 shifts the trip by the same amount at 1 LSB and at 10 LSB, and one still
@@ -199,7 +210,7 @@ lumped at their drivers, with no resistance along the row.
 ## Plots
 
 Written by `make plots` (`tools/datasheet_plots.py`) from the outputs of the
-CI run of a9bafcc.
+CI run of 40a3d06.
 
 ![Codes against input level](codes.png)
 
@@ -232,7 +243,8 @@ powerup benches run at reltol 1e-4 with trtol 4. On the extracted netlist
 trtol 7 stopped in one run of sixty and settled another 72 clocks late, and
 reltol 3e-4 with trtol 4 stopped in one of 32, where trtol 4 at reltol 1e-4
 reads the reltol 1e-5 reference runs of those seeds within one search step
-(`doc/design_notes.md`). The full-scale bench has no XSPICE device and runs
+(`doc/design_notes.md`). The model bench's transistor calibration searches its trip at 0.05 mV a
+clock. The full-scale bench has no XSPICE device and runs
 at reltol 1e-5. Each record is only as long as its case: the first row starts
 two clocks after READY, and the conversion3, range and stale records stop 12
 clocks after their last row's ideal crossing.
