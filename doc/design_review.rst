@@ -109,11 +109,13 @@ First review
        (bench ``model``): the model's 99.9th percentile of residual offset
        over 1000 columns, decision noise from .noise included, at most
        1.5 mV. CI run of cb965bd (model on the extracted comparator and
-       pump switches, agreeing with the transistor calibration within 0.12,
-       0.10 and 0.25 mV): 1.22, 0.90 and 1.76 mV at typical, slow_cold and
-       fast_hot. Missed at fast_hot and pending: the decision noise there
-       (1.27 mV at the column) is five times the trim step, and the
-       crossing compare's history adds 0.51 mV to every column.
+       pump switches): 1.22, 0.90 and 1.76 mV at typical, slow_cold and
+       fast_hot, missed at fast_hot, where the crossing compare's history
+       added 0.51 mV to every column. With the comparator's balance copies
+       at 4.5 um, so that the crossing compare trips where a calibration
+       compare does, CI run of 0e1f785: 1.03, 0.78 and 1.33 mV, met, with
+       the model agreeing with a 0.05 mV transistor trip search within
+       0.08, 0.05 and 0.42 mV.
    * - D8
      - CI time was about twice the aim.
      - serious
@@ -121,7 +123,9 @@ First review
        analog configurations.
      - CPU time of every bench is recorded in ``doc/datasheet.md``. CI run
        of a9bafcc: 61.6 minutes on 8 cores, with the records cut to their
-       cases and the calibration benches at trtol 4.
+       cases and the calibration benches at trtol 4. CI run of 0e1f785:
+       84.8 minutes (75 for the rows, 9 for the faults), on a machine that ran unchanged benches about 30 %
+       slower, with the model bench's finer trip search. Above the bound.
    * - D9
      - Clock-to-output at slow_cold had no margin with VBIAS at 0.50 V.
      - serious

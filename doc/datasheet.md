@@ -129,7 +129,7 @@ the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 
 ## Results
 
-Figures from the CI run of commit 40a3d06 (`signoff run`, gear integration,
+Figures from the CI run of commit 0e1f785 (`signoff run`, gear integration,
 `reltol=1e-3`, the calibration benches at `reltol=1e-4` with trtol 4) at the
 kit's corners (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, 0 C, wcs
 passives; fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches
@@ -159,7 +159,7 @@ the same netlists. The whole row table is in the README.
 | Pump steps, up against down, VC 0.35 to 0.55 V, column | 1.04 | 1.06 | 1.07 | 1.2 | extracted switches |
 | Pump steps, up against down, pump configuration | 1.06 | 1.09 | 1.09 | 1.2 | extracted pump |
 | Bias start-up, pump currents within 1 % | 0.83 ms | 1.08 ms | 0.65 ms | 1.5 ms | schematic |
-| Comparator delay at 2 mV, block alone | 0.86 ns | 1.75 ns | 0.56 ns | 2 ns | extracted |
+| Comparator delay at 2 mV, block alone | 0.86 ns | 1.74 ns | 0.56 ns | 2 ns | extracted |
 
 The model's decision noise is an estimate from .noise of the comparator
 (1.07, 0.87 and 1.30 mV rms at the column), because ngspice has no periodic
@@ -196,7 +196,7 @@ column's share of each array driver as the conditions above state.
 
 | Case | typical | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Half the array crossing one clock earlier, error of a later column (ramp and VBIAS kicks) | -0.02 uV | -0.07 uV | 0.06 uV |
+| Half the array crossing one clock earlier, error of a later column (ramp and VBIAS kicks, columns stepped 100 mV apart) | -0.33 uV | -0.46 uV | -0.19 uV |
 | rst_n released 1.5 ms after the supply: nominal residual, 99.9th percentile | -0.03, 1.03 mV | 0.08, 0.78 mV | 0.12, 1.33 mV |
 | rst_n released 0.2 ms after the supply: fine down current, nominal residual | 12 %, -40.5 mV | 0.1 %, -31.0 mV | 50 %, -20.8 mV |
 | One idle refresh with the input moving by 1 LSB or more: trip shift | 0.46 mV | 0.29 mV | 0.40 mV |
@@ -210,7 +210,7 @@ lumped at their drivers, with no resistance along the row.
 ## Plots
 
 Written by `make plots` (`tools/datasheet_plots.py`) from the outputs of the
-CI run of 40a3d06.
+CI run of 0e1f785.
 
 ![Codes against input level](codes.png)
 
@@ -251,35 +251,36 @@ clocks after their last row's ideal crossing.
 
 ## Bench CPU time
 
-Wall time of each run in the CI run of commit a9bafcc, on 8 cores with the
+Wall time of each run in the CI run of commit 0e1f785, on 8 cores with the
 three configurations at once and about 8 runs at a time, so each is close to
 the run's CPU time under that load. The model bench runs its transistor
 calibration beside its block runs, three block runs at a time, so its wall
-time is below its CPU time. That whole CI run took 61.6 minutes: 54 minutes
-for the rows and 7 minutes for the planted faults, which signoff runs last
-with two cores each, so the model bench's three corners take two waves. The
-runs whose records did not change took about 20 % longer than in the CI run
-of cb965bd (conversion5 1568 s against 1296 s), so the machine was slower
-than then.
+time is below its CPU time. That whole CI run took 84.8 minutes: 75
+minutes for the rows and 9 minutes for the planted faults, which signoff
+runs last with two cores each, so the model bench's three corners take two
+waves. Runs whose records did not change took about 30 % longer than in the
+CI run of a9bafcc (conversion5 and drift), so the machine was slower than
+then, and the model bench's transistor calibration now searches its trip at
+0.05 mV a clock.
 
 | Bench | Runs | Time of one run | What it simulates |
 | --- | --- | --- | --- |
-| calibration | 60 | 207 s median, 249 s worst | reset, calibration, a row two clocks after READY, trip search stopped after the crossing (reltol 1e-4, trtol 4) |
-| uncalibrated | 20 | 32 s median, 38 s worst | VC held by PRESET, a 2 mV a clock trip search, controls through kit cells (trtol 4) |
-| drift | 1 | 1395 s | two rows 20 us apart, trip searches |
-| delay | 3 | 353 s median, 361 s worst | one row, 132 clocks of CONV |
-| conversion5 | 1 | 1568 s | calibration and five rows with the count latches |
-| conversion3 | 3 | 853 s median, 923 s worst | calibration, two rows and the near-dark row to its crossing |
-| model | 3 | 336 s median wall; 265 to 277 s of block runs (array_kick 13 to 15 s, gate_leakage 2 to 3 s, bias_settling 1 s) and 215 to 235 s of transistor calibration, CPU | block runs for the model's parameters, one calibration, the model |
-| fullscale | 3 | 389 s median, 413 s worst | one full-scale row of the input network at reltol 1e-5 |
-| reach | 4 | 225 s median, 235 s worst | calibration with 30 mV injected, trip search |
-| powerup, powerup_mid | 3 | 230 to 271 s | reset from VC = 0, calibration, trip search |
-| range | 3 | 448 s median, 458 s worst | calibration, the row past full scale and the next row to its crossing |
-| stale | 1 | 352 s | one row with the nudged column, to its crossing |
-| pump_steps | 3 | 37 s | three pumps, one pulse of each leg each way |
+| calibration | 60 | 287 s median, 345 s worst | reset, calibration, a row two clocks after READY, trip search stopped after the crossing (reltol 1e-4, trtol 4) |
+| uncalibrated | 20 | 53 s median, 60 s worst | VC held by PRESET, a 2 mV a clock trip search, controls through kit cells (trtol 4) |
+| drift | 1 | 1796 s | two rows 20 us apart, trip searches |
+| delay | 3 | 575 s median, 614 s worst | one row, 132 clocks of CONV |
+| conversion5 | 1 | 2057 s | calibration and five rows with the count latches |
+| conversion3 | 3 | 1202 s median, 1266 s worst | calibration, two rows and the near-dark row to its crossing |
+| model | 3 | 411 s median wall; 323 to 332 s of block runs (array_kick 18 to 19 s, gate_leakage 2 to 3 s, bias_settling 1 s) and 278 to 329 s of transistor calibration (0.05 mV search), CPU | block runs for the model's parameters, one calibration, the model |
+| fullscale | 3 | 494 s median, 508 s worst | one full-scale row of the input network at reltol 1e-5 |
+| reach | 4 | 377 s median, 386 s worst | calibration with 30 mV injected, trip search |
+| powerup, powerup_mid | 3 | 329 to 380 s | reset from VC = 0, calibration, trip search |
+| range | 3 | 525 s median, 569 s worst | calibration, the row past full scale and the next row to its crossing |
+| stale | 1 | 440 s | one row with the nudged column, to its crossing |
+| pump_steps | 3 | 43 s | three pumps, one pulse of each leg each way |
 | bias_startup | 3 | 1 s | the bias block with 1000 columns of mirror gates |
-| comparator_delay (drawn comparator) | 3 | 101 to 116 s | the extracted comparator alone |
-| pump_steps (drawn pump) | 3 | 215 to 234 s | the extracted pump switches, sources and bias |
-| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults) | 3, 1 and 3 | 42 to 55 s, under 1 s, 208 to 231 s | pump_steps, the sequencer bench and the model bench on the patched copies |
-| sequencer, flow | 1 each | under 1 min, 123 s | Icarus benches, stock OpenROAD flow |
+| comparator_delay (drawn comparator) | 3 | 133 to 136 s | the extracted comparator alone |
+| pump_steps (drawn pump) | 3 | 305 to 328 s | the extracted pump switches, sources and bias |
+| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults) | 3, 1 and 3 | 54 to 75 s, under 1 s, 229 to 342 s | pump_steps, the sequencer bench and the model bench on the patched copies |
+| sequencer, flow | 1 each | under 1 min, 159 s | Icarus benches, stock OpenROAD flow |
 | pause (`make review`, outside CI) | 1 | 1296 s (CI run of 8c6b6d5) | calibration, a trip search, 2300 clocks with an idle refresh, a second trip search |

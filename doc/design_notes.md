@@ -119,9 +119,12 @@ line at 100 ohm it reads 0.003 mV, so the line alone carries the term. The
 copies are now 4.5 um, 0.9 of the input device's area. The comparator keeps
 its outline (21.12 um by 29.25 um), passes DRC and LVS, and its configuration
 reads 1.74 ns at slow_cold (1.75 before). The cost is gate area on GP and GN:
-the fully inverted copies tunnel while the clock is low, and the model's
-full-scale drift at fast_hot rises from 1.28 to 1.45 LSB (model bench at
-fast_hot, `signoff sim`), on a row that is already open.
+the fully inverted copies tunnel while the clock is low. At fast_hot the
+full-scale bench's crossing error rose from 1.09 to 1.38 LSB (CI runs of
+a9bafcc and 40a3d06) and the model's full-scale drift from 1.28 to 1.45 LSB,
+on a row that was already open, and conversion3's full-scale row now reads
+254 instead of 255, which puts codes_corners at its limit of 1 LSB at
+fast_hot. Column power rose from 48.3 to 49.7 uW.
 
 ## Charge pump and bias
 
@@ -734,6 +737,19 @@ three steps where gear misses by one. At typical sample 3 and slow_cold
 sample 5 the reference, gear and trap read 0.0, 0.0 and -0.2 mV, and 0.0 mV
 for all three. The bench stays on gear.
 
+**CI above its bound again.** The CI run of 40a3d06 (balance copies at
+4.5 um, the model bench's 0.05 mV search) took 76.9 minutes: 71 for the rows
+and 6 for the planted faults, whose model bench stopped early (see "Kick
+deck undecided with a small CS"). Every unchanged run took about 30 % longer
+than in the CI run of a9bafcc (conversion5 2039 s against 1568 s, drift
+1792 s against 1395 s, a calibration run 283 s against 207 s median), and
+the model bench's transistor calibration took 332 to 368 s of CPU against
+215 to 235 s. The CI run of 0e1f785, with the kick deck mended, passed in 84.8
+minutes: 75 for the rows and 9 for the faults, whose model bench now runs to
+the end in two waves. CI is above both the 75-minute and the 60-minute
+bound; the calibration runs (287 s median) and the model bench are where the
+time is.
+
 ## Model
 
 **Model and transistors disagree on the history term.** The first cut of the
@@ -1030,7 +1046,17 @@ fault draws it) left the high column deciding low, because the step reached
 GP through a divider of about 0.18 and no longer cleared the comparator's
 systematic trip. The deck printed `ramp_kick_next_uv = undecided` and the
 bench would have stopped before the model. The steps are now 30 mV, with
-which the same copy decides as intended.
+which the same copy decides as intended. With the balance copies at 4.5 um the same happened
+again at 30 mV: in the CI run of 40a3d06 the planted fault's model bench
+stopped at every corner on `ramp_kick_next_uv = undecided`, so the fault
+gave no figure rather than a failing one, and signoff failed its faults
+check. With the fault's typical netlist the columns decide at 100 mV, and
+the steps are now 100 mV. The nominal kick figure grows with them
+(ramp_kick_next -0.88 uV at typical against -0.25 uV), still an upper
+bound. The model's error of a column one clock after half the array crossed
+reads -0.33, -0.46 and -0.19 uV at typical, slow_cold and fast_hot (CI run of
+0e1f785, 1.5e-4 LSB or less), against -0.02, -0.07 and 0.06 uV at 30 mV (CI
+run of 40a3d06).
 
 **Peak kick read as a garbled figure.** The first array_kick deck took its
 peaks with `meas tran ... max`, which logs `ramp_top = 2.47e-05 at=
