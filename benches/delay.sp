@@ -5,7 +5,7 @@
 .include lib/rows.inc
 
 .param period=10n trst=52n trow=1735n
-.param center_slope=0.05m level=3.3m overdrive=2m
+.param center_slope=0.05m level=2m overdrive=2m
 .param ramp_r=1k col_r=5k
 
 * row start and trim hold
@@ -14,8 +14,9 @@ xrow1 row_src row_base row_pulse trow={trow}
 vhold hold_src 0 0
 
 * In CONV the ramp steps by twice the overdrive every four clocks, around a centre that rises 0.05 mV a clock
-* from 3.3 mV below a trip at zero offset, so some compares fall close to 2 mV either side of the trip for any
-* residual offset within +-3 mV. The record ends 132 clocks into CONV, as the centre reaches +3.3 mV.
+* from 2 mV below a trip at zero offset, so some compares fall within 0.2 mV of 2 mV either side of the trip for
+* any residual offset within +-1.8 mV (the residual offset row allows 1.5 mV). The record ends 80 clocks into
+* CONV, as the centre reaches +2 mV.
 vramp ramp_base 0 0.1
 xramp1 ramp_mid ramp_base ramp_row tconv={trow+60*period} slope={center_slope} tend={trow+324*period}
 vsquare ramp_src ramp_mid pulse({-overdrive} {overdrive} {trow+60*period} 100p 100p {4*period-100p} {8*period})
@@ -25,8 +26,10 @@ xcol1 col_src col_base column_row tstep={trow+43*period} level={level} tend={tro
 xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp_en_a pump_coarse_a pump_fine_a pump_trim_a conv_a
 + dec_a crossed_a latch_en_a vc_a vdda 0 column_core
 
-* Only the row's last sample and its conversion are written out.
-.tran 0.5n {trow+192*period} {trow+40*period}
+* Only the row's last sample and its conversion are written out. The time step is held to 25 ps, where the
+* falling delay at slow_cold agrees with runs at 12.5 ps and at reltol 1e-5 (doc/design_notes.md); at the
+* default 0.5 ns the compares took steps up to 0.14 ns and read the falling delay 0.05 ns short.
+.tran 0.5n {trow+140*period} {trow+40*period} 25p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -62,9 +62,9 @@ DEVICES = {
     # decision latch
     "xm_qbn1": ("nmos", "qb", "set", "vss", 1.2, 0.13, 2),
     "xm_qbn2": ("nmos", "qb", "q", "vss", 0.3, 0.13, 1),
-    "xm_qbp1": ("pmos", "qbx", "set", "vdd", 2.0, 0.13, 2),
-    "xm_qbp2": ("pmos", "qb", "q", "qbx", 2.0, 0.13, 2),
-    "xm_qn1": ("nmos", "q", "rst", "vss", 1.2, 0.13, 2),
+    "xm_qbp1": ("pmos", "qbx", "set", "vdd", 3.0, 0.13, 2),
+    "xm_qbp2": ("pmos", "qb", "q", "qbx", 3.0, 0.13, 2),
+    "xm_qn1": ("nmos", "q", "rst", "vss", 2.0, 0.13, 2),
     "xm_qn2": ("nmos", "q", "clr", "vss", 0.3, 0.13, 1),
     "xm_qn3": ("nmos", "q", "qb", "vss", 0.3, 0.13, 1),
     "xm_qp1": ("pmos", "qx", "rst", "vdd", 1.2, 0.13, 1),
@@ -72,7 +72,7 @@ DEVICES = {
     "xm_qp3": ("pmos", "q", "qb", "qy", 1.2, 0.13, 1),
 
     # output driver
-    "xm_decn1": ("nmos", "dec", "qb", "vss", 1.0, 0.13, 1),
+    "xm_decn1": ("nmos", "dec", "qb", "vss", 2.0, 0.13, 2),
     "xm_decn2": ("nmos", "dec", "clr", "vss", 0.3, 0.13, 1),
     "xm_decp1": ("pmos", "decx", "clr", "vdd", 3.0, 0.13, 1),
     "xm_decp2": ("pmos", "dec", "qb", "decx", 3.0, 0.13, 1),

@@ -275,6 +275,28 @@ def test_delay_takes_the_slower_sign(rise, fall):
     assert abs(figures["overdrive_rise_mv"] - 2) < 0.2 and abs(figures["overdrive_fall_mv"] + 2) < 0.2
 
 
+def test_delay_reports_the_largest_step_at_the_read_compares():
+    waves = delay_waves(0.5, 0.7)
+    assert measure.delays(waves, PERIOD, 1.2, 2e-3)["compare_step_ns"] == pytest.approx(0.05)
+    # thin the record to 0.2 ns steps everywhere: the step inside the read compares shows
+    thin = {name: values[::4] for name, values in waves.items()}
+    assert measure.delays(thin, PERIOD, 1.2, 2e-3)["compare_step_ns"] == pytest.approx(0.2)
+
+
+def test_delay_step_outside_the_read_compares_does_not_count():
+    waves = delay_waves(0.5, 0.7)
+    # drop every other point before the first compare: coarse there, 0.05 ns where the compares are read
+    keep = [index for index, time in enumerate(waves["time"]) if time > 14e-9 or index % 2 == 0]
+    thin = {name: [values[index] for index in keep] for name, values in waves.items()}
+    assert measure.delays(thin, PERIOD, 1.2, 2e-3)["compare_step_ns"] == pytest.approx(0.05)
+
+
+def test_delay_fails_when_the_trip_lies_outside_the_span():
+    # the centre stops 2 mV below the trip, so no falling compare comes near 2 mV under it
+    with pytest.raises(measure.MeasureError):
+        measure.delays(delay_waves(0.5, 0.7, trip=9.5e-3), PERIOD, 1.2, 2e-3)
+
+
 def test_delay_needs_both_decisions():
     waves = delay_waves(0.5, 0.7)
     waves["dec_a"] = [0.0] * len(waves["dec_a"])

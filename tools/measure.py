@@ -147,7 +147,9 @@ def delays(waves, period, supply, overdrive):
     A compare is a rising clock edge with CMP_EN high. Its column-referred input is the ramp's and the column's change
     since the last sample opened. The
     trip is taken midway between the highest input that left DEC low and the lowest that set it. Among the compares
-    that toggled DEC, the rising and the falling one whose input lies nearest the overdrive from the trip are used."""
+    that toggled DEC, the rising and the falling one whose input lies nearest the overdrive from the trip are used;
+    one more than 0.25 mV from it means that the trip lies outside the record's span, and nothing is measured.
+    compare_step_ns is the largest time step of the record from either compare's clock edge to its DEC crossing."""
     times, half = waves["time"], supply / 2
     opened = None
     for index in range(1, len(times)):
@@ -177,18 +179,23 @@ def delays(waves, period, supply, overdrive):
             found[sign] = (distance, edge, level - trip)
     if set(found) != {"rise", "fall"}:
         raise MeasureError("DEC did not toggle both ways")
-    figures = {}
+    for sign, (distance, _, _) in found.items():
+        if distance > 0.25e-3:
+            raise MeasureError(f"no {sign} compare within 0.25 mV of the overdrive from the trip: is the trip inside the record's span?")
+    figures, steps = {}, []
     for sign, (_, edge, drive) in found.items():
         output = crossing(times, waves["dec_a"], half, sign == "rise", edge, edge + period)
         stage = [crossing(times, waves[node], half, True, edge, edge + period) for node in ("xcol.xcomparator.dip", "xcol.xcomparator.din")]
         if output is None or None in stage:
             raise MeasureError(f"no DEC or first-stage edge after the compare at {edge:.4g} s")
+        steps += [later - earlier for earlier, later in zip(times, times[1:]) if later > edge and earlier < output]
         figures[f"delay_{sign}_ns"] = (output - edge) * 1e9
         figures[f"stage_{sign}_ns"] = (min(stage) - edge) * 1e9
         figures[f"overdrive_{sign}_mv"] = drive * 1e3
     figures["trip_mv"] = trip * 1e3
     figures["clock_to_output_ns"] = max(figures["delay_rise_ns"], figures["delay_fall_ns"])
     figures["first_stage_ns"] = max(figures["stage_rise_ns"], figures["stage_fall_ns"])
+    figures["compare_step_ns"] = max(steps) * 1e9
     return figures
 
 

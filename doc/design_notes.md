@@ -126,6 +126,65 @@ on a row that was already open, and conversion3's full-scale row now reads
 254 instead of 255, which puts codes_corners at its limit of 1 LSB at
 fast_hot. Column power rose from 48.3 to 49.7 uW.
 
+**Falling decision over 2 ns at slow_cold.** The delay bench read its
+compares at ngspice's default time step for `.tran 0.5n`, where the record's
+steps between a compare's clock edge and DEC reached 0.14 ns, and read
+1.961 ns at slow_cold in the CI run of 0e1f785. Copies of that slow_cold
+deck (the comparator as drawn then) at other settings, gear integration,
+seven runs at once on 8 cores:
+
+| Maximum step, reltol | DEC falling | overdrive | DEC rising | CPU |
+| --- | --- | --- | --- | --- |
+| 0.5 ns, 1e-3 (the bench's) | 1.961 ns | -1.93 mV | 1.833 ns | 651 s |
+| 0.05 ns, 1e-3 | 1.998 ns | -1.95 mV | 1.868 ns | 1014 s |
+| 0.025 ns, 1e-3 | 2.014 ns | -2.09 mV | 1.888 ns | 1491 s |
+| 0.05 ns, 1e-4 | 2.003 ns | -2.09 mV | 1.874 ns | 1569 s |
+| 0.025 ns, 1e-4 | 2.010 ns | -2.16 mV | 1.882 ns | 2094 s |
+| 0.0125 ns, 1e-4 | 2.014 ns | -2.09 mV | 1.886 ns | 2976 s |
+| 0.025 ns, 1e-5 | 2.011 ns | -2.16 mV | 1.884 ns | 2853 s |
+
+At 0.025 ns and reltol 1e-3 the falling delay agrees with the 0.0125 ns run
+at reltol 1e-4 within 1 ps at the same overdrive, and with the reltol 1e-5
+run within 3 ps, so the falling decision took 2.01 ns against 2 ns. The bench
+now holds its step to 25 ps, and the project row delay_compare_step reads
+the largest step of the record between each read compare's clock edge and
+its DEC edge. To pay for the finer step the record stops 80 clocks into CONV
+instead of 132: the centre of the input rises from 2 mV below the trip at
+zero offset to 2 mV above it, which covers a residual offset within
++-1.8 mV, and `tools/measure.py` fails the bench if the compare it reads lies
+more than 0.25 mV from the overdrive.
+
+The falling decision passes one stage more than the rising one: rst, q, qb
+and DEC against set, qb and DEC. In a copy of the column deck at 0.05 ns the
+falling compare's rstb fell 1.33 ns after the clock, then rst took 0.34 ns,
+q 0.10, qb 0.12 and DEC 0.12 ns; the rising compare's setb fell at 1.33 ns,
+then set took 0.32, qb 0.12 and DEC 0.10 ns. The devices of the falling path
+are now wider: xm_qn1 2 um (was 1.2), xm_qbp1 and xm_qbp2 3 um (2), xm_decn1
+2 um in two fingers (1). The comparator alone (comparator_delay at slow_cold,
+extracted) reads 1.739 ns rising and 1.680 ns falling, against 1.712 and
+1.743 ns before; the column deck at 0.05 ns read 1.923 and 1.912 ns, against
+1.868 and 1.998. The outline stays 21.12 by 29.25 um, DRC and LVS clean. The delay bench at
+25 ps (`signoff sim`, slow_cold) reads 1.911 ns rising and 1.959 ns falling,
+at 2.17 and -1.82 mV; the model bench's transistor calibrations read 0.00,
+-0.05 and -0.05 mV (typical, slow_cold, fast_hot) and model_agreement 0.08,
+0.05 and 0.20 mV.
+
+Three other fixes were tried on the comparator alone or in the column and
+dropped:
+
+1. A pull-down on DEC straight from rst (2 um): its gate load slowed rst by
+   0.21 ns, and the falling delay rose to 1.779 ns (1.862 ns at 0.6 um).
+2. qb pulled up straight from rstb, and q from setb through a clear-gated
+   PMOS: the second stage's extra load slowed both edges, 1.912 ns rising
+   and 1.874 ns falling, and the latch row grew by 1 um.
+3. The wider falling path with the set and rst buffer PMOS at 3 um (2):
+   1.716 and 1.658 ns alone, 1.888 and 1.938 ns in the column at 25 ps, but
+   the model bench's transistor calibration at fast_hot then read -1.15 mV,
+   against -0.30 mV as drawn before and -0.05 mV with the wider falling path
+   alone (copies of that run's deck with those two comparators spliced in). A larger gate
+   on setb and rstb gives the crossing compare a memory of the compares before
+   it, as a direct load on them did before the buffers.
+
 ## Charge pump and bias
 
 **NMOS mirror followed VC.** The long halo NMOS gained 18 % to 20 % of current
@@ -708,8 +767,8 @@ reltol 1e-5 runs of those three read 8, 14 and -12 mV, against 10, 16 and
 -12 mV at trtol 4 and 8, 14 and -14 mV at trtol 1, so both agree within one
 step. A run took 27 to 42 s at trtol 4 against 42 to 58 s. At trtol 7 one
 of two samples stopped with a time step too small at a near-balanced
-compare. The delay bench stays at trtol 1, because its slow_cold figure has
-12 ps of margin.
+compare. The delay bench stays at trtol 1; its time step is held to 25 ps
+(see "Falling decision over 2 ns at slow_cold").
 
 The CI run of a9bafcc with these cuts passed in 61.6 minutes on 8 cores,
 with the same figures as the CI run of cb965bd but for the offset before
