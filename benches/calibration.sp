@@ -43,5 +43,9 @@ save v(vc_a) v(dec_a) v(crossed_a) v(clk_a)
 stop when time > $&tconv when v(crossed_a) > 0.6 when v(clk_a) < 0.3
 run
 eprvcd clk rst_n sample cmp_en conv ready dec crossed > probes.vcd
+* VC where the record stops, an analog figure beside the search's 0.2 mV
+* steps, in which the samples of a corner can all read alike
+let vc_stop_mv = v(vc_a)[length(v(vc_a)) - 1] * 1e3
+echo "vc_stop_mv $&vc_stop_mv" > analog.txt
 .endc
 .end

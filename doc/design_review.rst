@@ -131,9 +131,10 @@ First review
      - serious
      - VBIAS = 0.45 V, a wide and short input pair, a stage budget of
        1.4 ns.
-     - Bench ``delay`` prints the first-stage time beside
-       clock_to_output_ns. CI run of cb965bd (extracted): 1.99 ns at
-       slow_cold, first stage 0.92 ns.
+     - Bench ``delay`` reads its compares at 25 ps steps (row
+       delay_compare_step) and prints the first-stage time. CI run of
+       8e56c51 (extracted, falling decision path widened): 1.96 ns at
+       slow_cold, first stage 0.90 ns.
    * - D10
      - The drift budget used the wrong capacitance and interval.
      - minor

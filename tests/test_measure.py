@@ -194,6 +194,23 @@ def test_bench_from_files(tmp_path):
     assert reasons == []
 
 
+def test_calibration_reads_its_analog_figures(tmp_path):
+    (tmp_path / "analog.txt").write_text("vc_stop_mv 457.123\n")
+    assert measure.read_analog(tmp_path / "analog.txt") == {"vc_stop_mv": pytest.approx(457.123)}
+
+
+@pytest.mark.parametrize("text", ["", "vc_stop_mv\n", "vc_stop_mv nan\n", "vc_stop_mv 1 2\n"])
+def test_garbled_analog_file_fails(tmp_path, text):
+    (tmp_path / "analog.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_analog(tmp_path / "analog.txt")
+
+
+def test_missing_analog_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_analog(tmp_path / "analog.txt")
+
+
 def test_missing_probe_file_fails(tmp_path):
     (tmp_path / "run.sp").write_text(".param period=10n\n")
     assert measure.main(["calibration", str(tmp_path)]) == 1

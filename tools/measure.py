@@ -402,6 +402,25 @@ BENCHES = {
 }
 
 
+# benches whose deck writes analog figures beside its probes, one "name value" a line in analog.txt
+ANALOG = {"calibration"}
+
+
+def read_analog(path):
+    """{name: value} from a deck's analog.txt."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: missing")
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 2 or spice_number(words[1]) is None:
+            raise MeasureError(f"{path}: line {number} is not a name and a number")
+        found[words[0]] = spice_number(words[1])
+    if not found:
+        raise MeasureError(f"{path}: empty")
+    return found
+
+
 def bench_figures(name, folder):
     """(figures, reasons): what could be measured, and why the rest could not."""
     if name not in BENCHES:
@@ -416,6 +435,11 @@ def bench_figures(name, folder):
     for group in BENCHES[name]:
         try:
             figures |= group(waves, params)
+        except MeasureError as error:
+            reasons.append(str(error))
+    if name in ANALOG:
+        try:
+            figures |= read_analog(folder / "analog.txt")
         except MeasureError as error:
             reasons.append(str(error))
     return figures, reasons

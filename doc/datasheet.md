@@ -129,7 +129,7 @@ the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 
 ## Results
 
-Figures from the CI run of commit 0e1f785 (`signoff run`, gear integration,
+Figures from the CI run of commit 8e56c51 (`signoff run`, gear integration,
 `reltol=1e-3`, the calibration benches at `reltol=1e-4` with trtol 4) at the
 kit's corners (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, 0 C, wcs
 passives; fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches
@@ -141,47 +141,49 @@ the same netlists. The whole row table is in the README.
 
 | Figure | typical | slow_cold | fast_hot | Limit | Source |
 | --- | --- | --- | --- | --- | --- |
-| Residual offset after calibration, 20 samples (0.2 mV search step) | -0.2 to 0.2 mV | 0.0 to 0.2 mV | -0.4 to 0.0 mV | 1.5 mV | extracted |
+| Residual offset after calibration, 20 samples (0.2 mV search step) | 0.0 to 0.2 mV | 0.0 mV (all 20) | -0.4 to 0.0 mV | 1.5 mV | extracted |
 | Calibration settled, 20 samples | 167 clocks | 167 clocks | 167 clocks | 200 clocks | extracted |
-| Offset before calibration, 20 samples (2 mV search step) | sigma 9.50 mV, mean 9.2 mV, -12 to +34 mV | | | reported only | extracted |
+| Offset before calibration, 20 samples (2 mV search step) | sigma 12.9 mV, mean 6.5 mV, -18 to +36 mV | | | reported only | extracted |
 | Offset drift over a 20 us row | | | 0.2 mV (0.05 mV search step) | 0.5 mV | extracted |
-| Clock-to-output delay at 2 mV overdrive | 1.00 ns | 1.96 ns | 0.68 ns | 2 ns | extracted |
-| First-stage time, beside the delay | 0.47 ns | 0.91 ns | 0.31 ns | | extracted |
+| Clock-to-output delay at 2 mV overdrive (25 ps time step) | 0.98 ns | 1.96 ns | 0.65 ns | 2 ns | extracted |
+| First-stage time, beside the delay | 0.47 ns | 0.90 ns | 0.31 ns | | extracted |
 | Codes at five levels (6, 64, 128, 192, 249 read) | 0.6 LSB | | | 1 LSB | extracted |
 | Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 1 LSB (254, 128, 3) | 1 LSB | extracted |
 | Full-scale row, crossing error before rounding (reltol 1e-5) | 0.21 LSB | 0.03 LSB | 1.38 LSB | 1 LSB, missed | extracted |
-| Column power while converting | 49.7 uW | | | 60 uW | extracted |
-| Model residual offset against the transistor calibration (0.05 mV search step) | 0.08 mV (-0.03 against 0.05) | 0.05 mV (-0.05 against -0.10) | 0.42 mV (0.12 against -0.30) | 0.5 mV | model |
-| Model, 99.9th percentile over 1000 columns (D7) | 1.03 mV | 0.78 mV | 1.33 mV | 1.5 mV | model |
+| Column power while converting | 49.9 uW | | | 60 uW | extracted |
+| Model residual offset against the transistor calibration (0.05 mV search step) | 0.08 mV (0.08 against 0.00) | 0.05 mV (0.00 against -0.05) | 0.20 mV (0.15 against -0.05) | 0.5 mV | model |
+| Model, 99.9th percentile over 1000 columns (D7) | 1.00 mV | 0.79 mV | 1.33 mV | 1.5 mV | model |
 | Model, fixed-pattern offset sigma over 1000 columns | 0.098 LSB | 0.079 LSB | 0.124 LSB | 0.25 LSB (stretch) | model |
 | Model, crossing drift of a full-scale row | 0.19 LSB | 0.03 LSB | 1.45 LSB | | model |
 | Model, INL and DNL (endpoint fit) | 0.05, 0.001 LSB | 0.010, 0.0002 LSB | 0.47, 0.017 LSB | | model |
 | Pump steps, up against down, VC 0.35 to 0.55 V, column | 1.04 | 1.06 | 1.07 | 1.2 | extracted switches |
 | Pump steps, up against down, pump configuration | 1.06 | 1.09 | 1.09 | 1.2 | extracted pump |
 | Bias start-up, pump currents within 1 % | 0.83 ms | 1.08 ms | 0.65 ms | 1.5 ms | schematic |
-| Comparator delay at 2 mV, block alone | 0.86 ns | 1.74 ns | 0.56 ns | 2 ns | extracted |
+| Comparator delay at 2 mV, block alone | 0.84 ns | 1.74 ns | 0.54 ns | 2 ns | extracted |
 
 The model's decision noise is an estimate from .noise of the comparator
-(1.07, 0.87 and 1.30 mV rms at the column), because ngspice has no periodic
+(1.07, 0.89 and 1.30 mV rms at the column), because ngspice has no periodic
 noise analysis. At fast_hot it is five times the trim step, so the final
-dither walks at random and 1 of 1000 model columns ends beyond 1.5 mV. The
+dither walks at random; none of the 1000 model columns ends beyond 1.5 mV. The
 model's crossing compare trips 0.02 mV from balance at every corner (its
 history term, from the block run of a trip search at the VC where a lone
 compare balances), so the array is centred on the calibration's null. The
 model is compared with a transistor calibration whose trip search rises
-0.05 mV a clock. At fast_hot the two differ by 0.42 mV of the 0.5 mV
-allowed, and about 0.3 mV of that is not yet explained (`doc/design_notes.md`).
+0.05 mV a clock. At fast_hot the two differ by 0.20 mV of the 0.5 mV
+allowed (0.42 mV before the decision latch's falling path was widened,
+`doc/design_notes.md`).
 The model's crossing drift holds only the leakage into the held gates, from
 an operating-point block run, and reads 0.07 LSB above the full-scale bench
 at fast_hot. Column power rose from 26.3 uW (schematic, CI run of 0443889)
 to 48.3 uW with the extracted wiring, the latch-source precharge and the
-comparator's wider clock and latch devices, and to 49.7 uW with the larger
-balance copies; the shares have not been measured.
+comparator's wider clock and latch devices, to 49.7 uW with the larger
+balance copies and to 49.9 uW with the wider falling decision path; the
+shares have not been measured.
 
 The design-review cases from the same run (extracted): 30 mV of column
 offset injected either way calibrated out to -0.8 and 0.8 mV at slow_cold
-and -0.8 and 0.4 mV at fast_hot, each in 167 clocks (D6); a one-clock reset
-from VC = 0 and GN = 0 left -0.2 mV at typical and 0.0 mV at slow_cold, and a
+and -0.6 and 0.8 mV at fast_hot, each in 167 clocks (D6); a one-clock reset
+from VC = 0 and GN = 0 left 0.2 mV at typical and 0.0 mV at slow_cold, and a
 second one-clock reset in the middle of the descent 0.0 mV, all in 167
 clocks (D4); a row past full scale read 255 and the next row, 10 mV above the
 reset level, read 0 at every corner (D3, R1); the stale-decision row read 128
@@ -196,11 +198,11 @@ column's share of each array driver as the conditions above state.
 
 | Case | typical | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Half the array crossing one clock earlier, error of a later column (ramp and VBIAS kicks, columns stepped 100 mV apart) | -0.33 uV | -0.46 uV | -0.19 uV |
-| rst_n released 1.5 ms after the supply: nominal residual, 99.9th percentile | -0.03, 1.03 mV | 0.08, 0.78 mV | 0.12, 1.33 mV |
-| rst_n released 0.2 ms after the supply: fine down current, nominal residual | 12 %, -40.5 mV | 0.1 %, -31.0 mV | 50 %, -20.8 mV |
-| One idle refresh with the input moving by 1 LSB or more: trip shift | 0.46 mV | 0.29 mV | 0.40 mV |
-| The same column after the next row's own refresh | 0.00 mV | -0.01 mV | -0.17 mV |
+| Half the array crossing one clock earlier, error of a later column (ramp and VBIAS kicks, columns stepped 100 mV apart) | -0.42 uV | -0.52 uV | -0.31 uV |
+| rst_n released 1.5 ms after the supply: nominal residual, 99.9th percentile | 0.08, 1.00 mV | -0.02, 0.91 mV | 0.15, 1.33 mV |
+| rst_n released 0.2 ms after the supply: fine down current, nominal residual | 12 %, -41.1 mV | 0.1 %, -31.5 mV | 50 %, -21.4 mV |
+| One idle refresh with the input moving by 1 LSB or more: trip shift | 0.46 mV | 0.29 mV | 0.39 mV |
+| The same column after the next row's own refresh | 0.00 mV | 0.14 mV | -0.17 mV |
 
 A refresh can move VC by at most its four trim steps, so a moving input
 shifts the trip by the same amount at 1 LSB and at 10 LSB, and one still
@@ -210,7 +212,7 @@ lumped at their drivers, with no resistance along the row.
 ## Plots
 
 Written by `make plots` (`tools/datasheet_plots.py`) from the outputs of the
-CI run of 0e1f785.
+CI run of 8e56c51.
 
 ![Codes against input level](codes.png)
 
@@ -251,36 +253,38 @@ clocks after their last row's ideal crossing.
 
 ## Bench CPU time
 
-Wall time of each run in the CI run of commit 0e1f785, on 8 cores with the
+Wall time of each run in the CI run of commit 8e56c51, on 8 cores with the
 three configurations at once and about 8 runs at a time, so each is close to
 the run's CPU time under that load. The model bench runs its transistor
 calibration beside its block runs, three block runs at a time, so its wall
-time is below its CPU time. That whole CI run took 84.8 minutes: 75
-minutes for the rows and 9 minutes for the planted faults, which signoff
-runs last with two cores each, so the model bench's three corners take two
-waves. Runs whose records did not change took about 30 % longer than in the
-CI run of a9bafcc (conversion5 and drift), so the machine was slower than
-then, and the model bench's transistor calibration now searches its trip at
-0.05 mV a clock.
+time is below its CPU time. That machine ran unchanged benches about 1.4 to
+1.6 times slower than in the CI run of 0e1f785 (a calibration run 412 s
+against 287 s median, conversion5 3293 s against 2057 s), and the delay
+bench now reads its compares at 25 ps steps. The rows took about 116
+minutes; the run was stopped in its planted-fault phase after 125 minutes
+(the fault times below are from the CI run of 0e1f785). The CI run of
+0e1f785 took 84.8 minutes: 75 minutes for the rows and 9 minutes for the
+planted faults, which signoff runs last with two cores each, so the model
+bench's three corners take two waves.
 
 | Bench | Runs | Time of one run | What it simulates |
 | --- | --- | --- | --- |
-| calibration | 60 | 287 s median, 345 s worst | reset, calibration, a row two clocks after READY, trip search stopped after the crossing (reltol 1e-4, trtol 4) |
-| uncalibrated | 20 | 53 s median, 60 s worst | VC held by PRESET, a 2 mV a clock trip search, controls through kit cells (trtol 4) |
-| drift | 1 | 1796 s | two rows 20 us apart, trip searches |
-| delay | 3 | 575 s median, 614 s worst | one row, 132 clocks of CONV |
-| conversion5 | 1 | 2057 s | calibration and five rows with the count latches |
-| conversion3 | 3 | 1202 s median, 1266 s worst | calibration, two rows and the near-dark row to its crossing |
-| model | 3 | 411 s median wall; 323 to 332 s of block runs (array_kick 18 to 19 s, gate_leakage 2 to 3 s, bias_settling 1 s) and 278 to 329 s of transistor calibration (0.05 mV search), CPU | block runs for the model's parameters, one calibration, the model |
-| fullscale | 3 | 494 s median, 508 s worst | one full-scale row of the input network at reltol 1e-5 |
-| reach | 4 | 377 s median, 386 s worst | calibration with 30 mV injected, trip search |
-| powerup, powerup_mid | 3 | 329 to 380 s | reset from VC = 0, calibration, trip search |
-| range | 3 | 525 s median, 569 s worst | calibration, the row past full scale and the next row to its crossing |
-| stale | 1 | 440 s | one row with the nudged column, to its crossing |
-| pump_steps | 3 | 43 s | three pumps, one pulse of each leg each way |
+| calibration | 60 | 412 s median, 554 s worst | reset, calibration, a row two clocks after READY, trip search stopped after the crossing (reltol 1e-4, trtol 4) |
+| uncalibrated | 20 | 68 s median, 107 s worst | VC held by PRESET, a 2 mV a clock trip search, controls through kit cells (trtol 4) |
+| drift | 1 | 2917 s | two rows 20 us apart, trip searches |
+| delay | 3 | 1344 s median, 1414 s worst | one row, 80 clocks of CONV, 25 ps time steps |
+| conversion5 | 1 | 3293 s | calibration and five rows with the count latches |
+| conversion3 | 3 | 1873 s median, 2066 s worst | calibration, two rows and the near-dark row to its crossing |
+| model | 3 | 815 s median wall; 604 to 631 s of block runs (array_kick 27 to 34 s, gate_leakage 6 s, bias_settling 1 s) and 552 to 604 s of transistor calibration (0.05 mV search), CPU | block runs for the model's parameters, one calibration, the model |
+| fullscale | 3 | 824 s median, 825 s worst | one full-scale row of the input network at reltol 1e-5 |
+| reach | 4 | 491 s median, 502 s worst | calibration with 30 mV injected, trip search |
+| powerup, powerup_mid | 3 | 417 to 592 s | reset from VC = 0, calibration, trip search |
+| range | 3 | 837 s median, 849 s worst | calibration, the row past full scale and the next row to its crossing |
+| stale | 1 | 596 s | one row with the nudged column, to its crossing |
+| pump_steps | 3 | 77 to 94 s | three pumps, one pulse of each leg each way |
 | bias_startup | 3 | 1 s | the bias block with 1000 columns of mirror gates |
-| comparator_delay (drawn comparator) | 3 | 133 to 136 s | the extracted comparator alone |
-| pump_steps (drawn pump) | 3 | 305 to 328 s | the extracted pump switches, sources and bias |
-| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults) | 3, 1 and 3 | 54 to 75 s, under 1 s, 229 to 342 s | pump_steps, the sequencer bench and the model bench on the patched copies |
-| sequencer, flow | 1 each | under 1 min, 159 s | Icarus benches, stock OpenROAD flow |
+| comparator_delay (drawn comparator) | 3 | 209 to 237 s | the extracted comparator alone |
+| pump_steps (drawn pump) | 3 | 407 to 422 s | the extracted pump switches, sources and bias |
+| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults, CI run of 0e1f785) | 3, 1 and 3 | 54 to 75 s, under 1 s, 229 to 342 s | pump_steps, the sequencer bench and the model bench on the patched copies |
+| sequencer, flow | 1 each | under 1 min, 260 s | Icarus benches, stock OpenROAD flow |
 | pause (`make review`, outside CI) | 1 | 1296 s (CI run of 8c6b6d5) | calibration, a trip search, 2300 clocks with an idle refresh, a second trip search |

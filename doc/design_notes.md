@@ -167,7 +167,11 @@ extracted) reads 1.739 ns rising and 1.680 ns falling, against 1.712 and
 25 ps (`signoff sim`, slow_cold) reads 1.911 ns rising and 1.959 ns falling,
 at 2.17 and -1.82 mV; the model bench's transistor calibrations read 0.00,
 -0.05 and -0.05 mV (typical, slow_cold, fast_hot) and model_agreement 0.08,
-0.05 and 0.20 mV.
+0.05 and 0.20 mV. At fast_hot the transistor calibration read -0.30 mV with
+the latch as drawn before, so part of the gap that "History taken where the
+columns sit, and read finely" could not place was the decision latch's
+(xm_decn1 at 2 um alone read -0.10 mV); how the latch reaches the trip is
+not known.
 
 Three other fixes were tried on the comparator alone or in the column and
 dropped:
@@ -808,6 +812,18 @@ minutes: 75 for the rows and 9 for the faults, whose model bench now runs to
 the end in two waves. CI is above both the 75-minute and the 60-minute
 bound; the calibration runs (287 s median) and the model bench are where the
 time is.
+
+**Identical samples read as no mismatch.** In the CI run of 8e56c51 (the
+comparator's wider falling decision path) all 20 calibration samples at
+slow_cold read a residual offset of 0.0 mV on the 0.2 mV search and settled
+in 167 clocks, so the bench printed the same figures for every sample, and
+signoff's spec check ended in ERROR on residual_offset and
+calibration_settle: identical samples give no sign that mismatch acts. The
+samples do differ (their offsets before calibration span -18 to +36 mV), but
+the calibration takes them all within one search step. The calibration bench
+now also prints VC where its record stops (`vc_stop_mv`, from the deck's
+analog.txt), an analog figure beside the counted ones; `tools/measure.py`
+reports a missing or garbled analog.txt as not measured.
 
 ## Model
 
