@@ -260,12 +260,10 @@ calibration beside its block runs, three block runs at a time, so its wall
 time is below its CPU time. That machine ran unchanged benches about 1.4 to
 1.6 times slower than in the CI run of 0e1f785 (a calibration run 412 s
 against 287 s median, conversion5 3293 s against 2057 s), and the delay
-bench now reads its compares at 25 ps steps. The rows took about 116
-minutes; the run was stopped in its planted-fault phase after 125 minutes
-(the fault times below are from the CI run of 0e1f785). The CI run of
-0e1f785 took 84.8 minutes: 75 minutes for the rows and 9 minutes for the
-planted faults, which signoff runs last with two cores each, so the model
-bench's three corners take two waves.
+bench now reads its compares at 25 ps steps. The run took 142.6 minutes:
+116 for the rows and 26 for the planted faults, which signoff runs last with
+two cores each, so the model bench's three corners take two waves. The CI
+run of 0e1f785 took 84.8 minutes (75 for the rows, 9 for the faults).
 
 | Bench | Runs | Time of one run | What it simulates |
 | --- | --- | --- | --- |
@@ -285,6 +283,6 @@ bench's three corners take two waves.
 | bias_startup | 3 | 1 s | the bias block with 1000 columns of mirror gates |
 | comparator_delay (drawn comparator) | 3 | 209 to 237 s | the extracted comparator alone |
 | pump_steps (drawn pump) | 3 | 407 to 422 s | the extracted pump switches, sources and bias |
-| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults, CI run of 0e1f785) | 3, 1 and 3 | 54 to 75 s, under 1 s, 229 to 342 s | pump_steps, the sequencer bench and the model bench on the patched copies |
+| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults) | 3, 1 and 3 | 73 to 124 s, under 2 s, 630 to 1004 s | pump_steps, the sequencer bench and the model bench on the patched copies |
 | sequencer, flow | 1 each | under 1 min, 260 s | Icarus benches, stock OpenROAD flow |
 | pause (`make review`, outside CI) | 1 | 1296 s (CI run of 8c6b6d5) | calibration, a trip search, 2300 clocks with an idle refresh, a second trip search |

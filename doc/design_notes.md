@@ -811,7 +811,10 @@ the model bench's transistor calibration took 332 to 368 s of CPU against
 minutes: 75 for the rows and 9 for the faults, whose model bench now runs to
 the end in two waves. CI is above both the 75-minute and the 60-minute
 bound; the calibration runs (287 s median) and the model bench are where the
-time is.
+time is. The CI run of 8e56c51 took 142.6 minutes (116 for the rows, 26 for
+the faults) on a machine that ran unchanged benches 1.4 to 1.6 times slower
+(a calibration run 412 s median, conversion5 3293 s), with the delay bench
+at 25 ps steps (1344 s a corner against 575 s).
 
 **Identical samples read as no mismatch.** In the CI run of 8e56c51 (the
 comparator's wider falling decision path) all 20 calibration samples at
