@@ -15,8 +15,9 @@ vhold hold_src 0 0
 
 * In CONV the ramp steps by twice the overdrive every four clocks, around a centre that rises 0.05 mV a clock
 * from 2 mV below a trip at zero offset, so some compares fall within 0.2 mV of 2 mV either side of the trip for
-* any residual offset within +-1.8 mV (the residual offset row allows 1.5 mV). The record ends 80 clocks into
-* CONV, as the centre reaches +2 mV.
+* any trip within +-1.8 mV (0.58 to 1.06 mV in the CI run of 8e56c51; tools/measure.py fails the bench when it
+* finds no compare within 0.25 mV of the overdrive). The record ends 80 clocks into CONV, as the centre reaches
+* +2 mV.
 vramp ramp_base 0 0.1
 xramp1 ramp_mid ramp_base ramp_row tconv={trow+60*period} slope={center_slope} tend={trow+324*period}
 vsquare ramp_src ramp_mid pulse({-overdrive} {overdrive} {trow+60*period} 100p 100p {4*period-100p} {8*period})
