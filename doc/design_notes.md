@@ -150,8 +150,8 @@ now holds its step to 25 ps, and the project row delay_compare_step reads
 the largest step of the record between each read compare's clock edge and
 its DEC edge. To pay for the finer step the record stops 80 clocks into CONV
 instead of 132: the centre of the input rises from 2 mV below the trip at
-zero offset to 2 mV above it, which covers a residual offset within
-+-1.8 mV, and `tools/measure.py` fails the bench if the compare it reads lies
+zero offset to 2 mV above it, which covers a trip within +-1.8 mV (the CI
+run of 8e56c51 found 0.58 to 1.06 mV), and `tools/measure.py` fails the bench if the compare it reads lies
 more than 0.25 mV from the overdrive.
 
 The falling decision passes one stage more than the rising one: rst, q, qb
