@@ -246,7 +246,8 @@ trtol 7 stopped in one run of sixty and settled another 72 clocks late, and
 reltol 3e-4 with trtol 4 stopped in one of 32, where trtol 4 at reltol 1e-4
 reads the reltol 1e-5 reference runs of those seeds within one search step
 (`doc/design_notes.md`). The model bench's transistor calibration searches its trip at 0.05 mV a
-clock. The full-scale bench has no XSPICE device and runs
+clock. The delay bench holds its time step to 25 ps, where its falling delay
+agrees with runs at 12.5 ps and at reltol 1e-5. The full-scale bench has no XSPICE device and runs
 at reltol 1e-5. Each record is only as long as its case: the first row starts
 two clocks after READY, and the conversion3, range and stale records stop 12
 clocks after their last row's ideal crossing.
