@@ -341,6 +341,15 @@ their width bring it to 1.75 ns on the block and 1.99 ns in the column at
 slow_cold (the column's clock gate and DEC load add 0.24 ns). A 2 um output
 NMOS gained only 0.04 ns and was not kept.
 
+**Layouts drawn at once crash the kit's PyCell library.** Drawing several
+copies of the comparator at the same time (one per candidate while sizing
+the falling decision path) stopped two of three scripts with
+"No such file or directory: '/tmp/via_stack_code_pre.py'": the kit's PyCell
+library writes each preprocessed module to a fixed name in the temporary
+folder and removes it after loading, so parallel runs delete each other's
+file. Each copy now draws with its own TMPDIR; `make layout` draws one
+layout after another and is not affected.
+
 **Kit DRC passes a gap between two wide lines.** A planted slip that drew
 the pump's Metal3 supply spines 0.42 um wide at a 0.65 um pitch (0.23 um
 apart, against 0.24 um beside a wide line) passed the kit's DRC deck, whose
