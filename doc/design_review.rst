@@ -278,3 +278,10 @@ notes after the first column landed. Figures are from schematic runs with
        fault ``refresh_one_cycle_short`` (the refresh ends after three
        cycles) must fail it; a local run on the patched copy read 1118
        failed checks.
+   * - R10
+     - codes_corners' top level is full scale, clamped to 255, so an early
+       crossing there passes.
+     - serious
+     - Pending: the leakage into GP.
+     - Just inside full scale, fast_hot reads more than 1 LSB low; missed
+       (signoff/pending).

@@ -42,7 +42,7 @@ block from its schematic, so signoff labels their rows "on the schematic".
 The model rows come from the bench model, which runs the Python model and
 one transistor calibration at each corner, its trip searched at 0.05 mV a
 clock. One row misses at fast_hot and stands in `signoff/pending`, the
-full-scale row (1.38 LSB against 1 LSB). The clock-to-output delay reads
+full-scale row (1.38 LSB against 1 LSB). The three-level codes row prints as met at fast_hot only because its top level is full scale, where the code stops at 255. A level just inside full scale reads more than 1 LSB low there, so that requirement is missed at fast_hot, for the same reason as the full-scale row. The clock-to-output delay reads
 1.96 ns at slow_cold with its compares at 25 ps time steps, after the
 comparator's falling decision path was widened. All 60 calibration runs
 settled in 167 clocks with at most 0.4 mV of residual offset.

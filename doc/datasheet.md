@@ -148,7 +148,7 @@ the same netlists. The whole row table is in the README.
 | Clock-to-output delay at 2 mV overdrive (25 ps time step) | 0.98 ns | 1.96 ns | 0.65 ns | 2 ns | extracted |
 | First-stage time, beside the delay | 0.47 ns | 0.90 ns | 0.31 ns | | extracted |
 | Codes at five levels (6, 64, 128, 192, 249 read) | 0.6 LSB | | | 1 LSB | extracted |
-| Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 1 LSB (254, 128, 3) | 1 LSB | extracted |
+| Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 1 LSB (254, 128, 3), more than 1 LSB low just inside full scale | 1 LSB, missed at fast_hot | extracted |
 | Full-scale row, crossing error before rounding (reltol 1e-5) | 0.21 LSB | 0.03 LSB | 1.38 LSB | 1 LSB, missed | extracted |
 | Column power while converting | 49.9 uW | | | 60 uW | extracted |
 | Model residual offset against the transistor calibration (0.05 mV search step) | 0.08 mV (0.08 against 0.00) | 0.05 mV (0.00 against -0.05) | 0.20 mV (0.15 against -0.05) | 0.5 mV | model |
