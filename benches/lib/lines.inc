@@ -5,10 +5,13 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vddb vddb 0 {vdd}
 
-* clock, 50 ps edges through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
-rclk clk_src clk_in 50
-xclkbuf clk_a clk_in vddd 0 sg13g2_buf_4
+* clock, 100 ps edges through 50 ohm, 100 ps after the time grid of the rows
+* A kit sg13g2_buf_4 here gave the column 10-90 % edges of 82 ps rising and 66 ps falling at slow_cold (57 and
+* 45 ps at typical) about 110 ps after its input, and its inner node took a third of a calibration run's CPU
+* time (doc/design_notes.md). The ramp is the buffer's slow_cold edge at every corner, so the column's clock
+* is never sharper than a kit buffer's.
+vclk clk_src 0 pulse(0 {vdd} 100p 100p 100p {period/2-100p} {period})
+rclk clk_src clk_a 50
 
 * bias lines from the array's drivers
 * Each line is one column's share of a 20 ohm driver across 1000 columns, so

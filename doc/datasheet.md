@@ -233,8 +233,8 @@ CI run of 8e56c51.
 ## Simulation
 
 The benches run the sequencer in Icarus through d_cosim and drive every
-control and count bit through kit buffer cells, with 50 ps clock edges
-through 50 ohm, a ramp line of 1 kohm and 1 pF, a column line of 5 kohm and
+control and count bit through kit buffer cells, the clock with 100 ps
+edges (a kit buffer's at slow_cold) through 50 ohm, a ramp line of 1 kohm and 1 pF, a column line of 5 kohm and
 1 pF, and VBIAS, VCAS and VIDLE each through 20 kohm with 0.6 pF of column
 decoupling. The simulator runs with `reltol=1e-3` and gear integration.
 The XSPICE devices force ngspice's truncation tolerance to 1. The

@@ -837,6 +837,43 @@ now also prints VC where its record stops (`vc_stop_mv`, from the deck's
 analog.txt), an analog figure beside the counted ones; `tools/measure.py`
 reports a missing or garbled analog.txt as not measured.
 
+**CI past the landing limit: the clock buffer's inner nodes.** The CI run
+of 8e56c51 took 142.6 minutes, past the 120 at which a run never lands, and
+its calibration runs (412 s median) were 43 % of its CPU time. A 400 ns
+copy of its typical sample 1 deck (40 clocks of calibration, reltol 1e-4,
+trtol 4, one run at a time, with `rusage`) took 97 s: 5491 time points,
+1241 of them rejected, 17583 iterations, 87 % of the time in the device
+load. 77 of the 107 accepted points a clock fell in the 250 ps after the
+two clock edges. The same copy with the kit sg13g2_buf_4 on the clock
+replaced by a ramp from the source took 65 s (3926 points, 592 rejected);
+with the control lines' kit cells also replaced by the bridges' own edges,
+49 s; with only the control lines replaced, 84 s. The buffer is 4 of about
+290 devices, but its inner node switches in a few picoseconds at every
+edge. KLU took 774 s against 790 s on the whole deck, and itl4 of 20 or 40
+changed no count (the rejections are truncation, not convergence).
+
+The rig's clock is now a ramp of 100 ps edges through 50 ohm, 100 ps after
+the rows' time grid (`benches/lib/lines.inc`). The buffer gave the column
+10-90 % edges of 57 and 45 ps at typical, 82 and 66 ps at slow_cold and 45
+and 36 ps at fast_hot (rising and falling, delay records of the CI run of
+8e56c51), so the ramp is its slow_cold edge at every corner and the column's
+clock is never sharper than a kit buffer's. The control lines and the count
+bus stay on kit cells. `signoff sim` of the calibration bench, 2 samples a
+corner on the extracted comparator and pump switches, read 167 clocks in
+all six and residuals within one 0.2 mV step of the CI run of 8e56c51
+(typical 1: -0.2 against 0.0 mV; fast_hot 1: 0.0 against 0.2 mV; the
+others equal), at 565 to 605 s a run with nine runs on eight cores on a
+machine that took 790 s of CPU for the old deck alone.
+
+Dropped: a delay record with breakpoints every 50 ps in the 2.6 ns after
+each compare edge (a zero-volt PWL source), in place of the 25 ps maximum
+step over the whole run, took 911 s of CPU against more than 1600 s (stopped there), but
+its steps reached 26 ps (a step after a breakpoint starts at a tenth of the
+gap or less and at most doubles, so up to 8/15 of the gap), and with the
+old clock its falling delay at 2 mV, from a fit over the compares near
+2 mV, read 1.940 ns against 1.947 ns at 25 ps steps: each breakpoint drops
+gear to first order. The delay bench keeps its 25 ps maximum step.
+
 ## Model
 
 **Model and transistors disagree on the history term.** The first cut of the
