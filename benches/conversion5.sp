@@ -48,14 +48,24 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp
 .csparam start3={trow3+60*period} end3={trow3+324*period}
 .csparam start4={trow4+60*period} end4={trow4+324*period}
 .csparam start5={trow5+60*period} end5={trow5+324*period}
+.csparam tcal={trow1-10n}
 
 .control
-* Truncation control at ngspice's own trtol, not the 1 that the XSPICE devices
-* force: against a reltol 1e-5 run the full-scale row read 253 with it and 251
-* without, and it runs in 60 % of the time.
-set xtrtol=7
+* Calibration at the calibration bench's setting, reltol 1e-4 and trtol 4: at reltol 1e-3 and trtol 7 the
+* typical run stopped with a time step too small at 1.30 us, in the trim dither (CI run of 93ea024,
+* doc/design_notes.md). The rows run at reltol 1e-3 with ngspice's own trtol of 7, not the 1 that the XSPICE
+* devices force: against a reltol 1e-5 run the full-scale row read 253 with it and 251 without, and it runs in
+* 60 % of the time. The run stops 10 ns before the first row, drops its stop condition (delete all) and resumes
+* with the rows' setting, in one record.
+option reltol=1e-4
+set xtrtol=4
 save v(vc_a) v(dec_a) v(crossed_a) i(vdda)
+stop when time > $&tcal
 run
+delete all
+option reltol=1e-3
+set xtrtol=7
+resume
 eprvcd clk rst_n sample cmp_en conv ready dec crossed q7 q6 q5 q4 q3 q2 q1 q0 > probes.vcd
 
 * column power over the five conversions

@@ -30,13 +30,24 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp
 * than that leaves the row unread, so its row fails.
 .tran 0.5n {trow1+(72+level1/lsb)*period}
 .csparam held={trow1+57*period}
+.csparam tcal={trow1-10n}
 .control
-* Truncation control at trtol 3, not the 1 that the XSPICE devices force: it
-* reads the reltol 1e-5 run's code at a fifth of its time, where trtol 7 stopped
-* with a time step too small.
-set xtrtol=3
+* Calibration at the calibration bench's setting, reltol 1e-4 and trtol 4: at reltol 1e-3 and trtol 7 the
+* typical calibration stopped with a time step too small at 1.30 us in conversion5 and range (CI run of 93ea024,
+* doc/design_notes.md).
+* The row runs at reltol 1e-3 and trtol 3, not the 1 that the XSPICE devices force: it reads the reltol 1e-5
+* run's code at a fifth of its time, where trtol 7 stopped with a time step too small.
+* The run stops 10 ns before the first row, drops its stop condition (delete all) and resumes with the rows'
+* setting, in one record.
+option reltol=1e-4
+set xtrtol=4
 save v(vc_a) v(dec_a) v(crossed_a)
+stop when time > $&tcal
 run
+delete all
+option reltol=1e-3
+set xtrtol=3
+resume
 eprvcd clk rst_n sample cmp_en conv ready dec crossed q7 q6 q5 q4 q3 q2 q1 q0 > probes.vcd
 
 * the stale decision that DEC holds before the settle compares

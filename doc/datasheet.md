@@ -241,7 +241,9 @@ The XSPICE devices force ngspice's truncation tolerance to 1. The
 conversion benches set it back to 7 (`set xtrtol=7`), which read a
 reference run's full-scale code (reltol 1e-5) in 60 % of the time, and the
 stale deck sets 3, which reads its reference's code. The calibration and
-powerup benches run at reltol 1e-4 with trtol 4. On the extracted netlist
+powerup benches run at reltol 1e-4 with trtol 4, and so do the calibrations
+of the conversion benches, range and stale, which pause before their first
+row and resume at their rows' setting. On the extracted netlist
 trtol 7 stopped in one run of sixty and settled another 72 clocks late, and
 reltol 3e-4 with trtol 4 stopped in one of 32, where trtol 4 at reltol 1e-4
 reads the reltol 1e-5 reference runs of those seeds within one search step

@@ -861,9 +861,23 @@ clock is never sharper than a kit buffer's. The control lines and the count
 bus stay on kit cells. `signoff sim` of the calibration bench, 2 samples a
 corner on the extracted comparator and pump switches, read 167 clocks in
 all six and residuals within one 0.2 mV step of the CI run of 8e56c51
-(typical 1: -0.2 against 0.0 mV; fast_hot 1: 0.0 against 0.2 mV; the
+(typical 1: -0.2 against 0.0 mV; fast_hot 1: 0.0 against -0.2 mV; the
 others equal), at 565 to 605 s a run with nine runs on eight cores on a
 machine that took 790 s of CPU for the old deck alone.
+
+With the ramp clock, conversion5 and range at typical both stopped with a
+time step too small at 1.30 us, in the trim dither (CI run of 93ea024;
+reltol 1e-3, trtol 7), while conversion3 ran through at all three corners.
+The benches whose rows run at reltol 1e-3 (conversion5, conversion3, range,
+and stale at trtol 3) now calibrate at the calibration bench's setting,
+reltol 1e-4 and trtol 4, which ran every calibration run of the CI runs
+through; each run stops 10 ns before the first row, drops the stop and
+resumes at its rows' setting. A copy of the stopped deck ran
+through 1.30 us this way; over 1.8 to 2.5 us it took 64 time points a
+clock with reltol 1e-3 after the pause (trtol still 4) against 114 at
+reltol 1e-4 without it, so an option set while the run is paused takes
+effect. ngspice prints "Override trtol" again on resume, so trtol follows
+`xtrtol` set at the pause.
 
 Dropped: a delay record with breakpoints every 50 ps in the 2.6 ns after
 each compare edge (a zero-volt PWL source), in place of the 25 ps maximum
