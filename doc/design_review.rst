@@ -124,8 +124,12 @@ First review
      - CPU time of every bench is recorded in ``doc/datasheet.md``. CI run
        of a9bafcc: 61.6 minutes on 8 cores, with the records cut to their
        cases and the calibration benches at trtol 4. CI run of 0e1f785:
-       84.8 minutes (75 for the rows, 9 for the faults), on a machine that ran unchanged benches about 30 %
-       slower, with the model bench's finer trip search. Above the bound.
+       84.8 minutes (75 for the rows, 9 for the faults), on a machine that
+       ran unchanged benches about 30 % slower, with the model bench's finer
+       trip search. CI run of 93ea024, the clock as a ramp instead of
+       through a kit buffer: 152.9 minutes on a machine 1.7 to 1.8 times
+       slower than that of 8e56c51 (142.6 minutes), failed on four rows
+       mended after it. Above the bound.
    * - D9
      - Clock-to-output at slow_cold had no margin with VBIAS at 0.50 V.
      - serious
@@ -133,8 +137,8 @@ First review
        1.4 ns.
      - Bench ``delay`` reads its compares at 25 ps steps (row
        delay_compare_step) and prints the first-stage time. CI run of
-       8e56c51 (extracted, falling decision path widened): 1.96 ns at
-       slow_cold, first stage 0.90 ns.
+       93ea024 (extracted, falling decision path widened): 1.95 ns at
+       slow_cold, first stage 0.89 ns.
    * - D10
      - The drift budget used the wrong capacitance and interval.
      - minor

@@ -26,50 +26,59 @@ The design is described in `doc/datasheet.md`, the review of its plan in
 
 The table below is signoff's `spec/table.md` for the column configuration
 from the CI run (`bash .ci/run` on a clean clone, empty HOME, the three
-configurations at once) of commit 8e56c51 on 2026-12-27/28. That run did not
-pass. Its spec check ended in ERROR on two rows that it could not judge: all
-20 calibration samples at slow_cold read a residual offset of 0.0 mV on the
-0.2 mV search, with 167 clocks each, and signoff takes identical samples as
-no sign that mismatch acts. The calibration bench now also prints VC where
-its record stops (`vc_stop_mv`), an analog figure that differs from sample to
-sample; its 20 slow_cold samples were rerun with `signoff sim` after the CI
-run (see the note below the table), but CI was not run again. The run took
-142.6 minutes on 8 cores (116 for the rows, 26 for the planted faults, all
-three caught), on a machine that ran unchanged benches about 1.4 to 1.6
-times slower than in the CI run of 0e1f785 (84.8 minutes). The column benches simulate the comparator and the pump switch
-block from their extracted layouts (Magic, capacitance only) and every other
-block from its schematic, so signoff labels their rows "on the schematic".
-The model rows come from the bench model, which runs the Python model and
-one transistor calibration at each corner, its trip searched at 0.05 mV a
-clock. One row misses at fast_hot and stands in `signoff/pending`, the
-full-scale row (1.38 LSB against 1 LSB). The three-level codes row prints as met at fast_hot only because its top level is full scale, where the code stops at 255. A level just inside full scale reads more than 1 LSB low there, so that requirement is missed at fast_hot, for the same reason as the full-scale row. The clock-to-output delay reads
-1.96 ns at slow_cold with its compares at 25 ps time steps, after the
-comparator's falling decision path was widened. All 60 calibration runs
-settled in 167 clocks with at most 0.4 mV of residual offset.
+configurations at once) of commit 93ea024 on 2026-12-28. That run did not
+pass. Its spec check ended in ERROR on four rows that it could not judge:
+conversion5 and range at typical stopped with a time step too small at
+1.30 us, in the calibration's trim dither, and the three full-scale runs
+outlasted their 20-minute time-out. The conversion, range and stale benches
+now calibrate at the calibration bench's solver setting (1a9eb50), and the
+time-outs are two to three times the longest runs of that CI run (465fde5).
+Those benches were rerun with `signoff sim` after the CI run (see the note
+below the table), but CI was not run again. The run took 152.9 minutes on 8
+cores (133 for the rows, 20 for the planted faults, all three caught), on a
+machine that ran the unchanged block benches 1.7 to 1.8 times slower than in
+the CI run of 8e56c51 and carried up to eight runs of those reruns beside it
+for its last 70 minutes. In that commit the clock reaches the column as a
+100 ps ramp, the edge a kit buffer gave at slow_cold, instead of through the
+kit buffer, whose inner node took a third of a calibration run's CPU time.
+The column benches simulate the comparator and the pump switch block from
+their extracted layouts (Magic, capacitance only) and every other block from
+its schematic, so signoff labels their rows "on the schematic". The model
+rows come from the bench model, which runs the Python model and one
+transistor calibration at each corner, its trip searched at 0.05 mV a clock.
+The full-scale row (1.38 LSB against 1 LSB at fast_hot in the CI run of
+8e56c51, with the same deck) stands in `signoff/pending`. The three-level
+codes row prints as met at fast_hot only because its top level is full
+scale, where the code stops at 255. A level just inside full scale reads
+more than 1 LSB low there, so that requirement is missed at fast_hot, for
+the same reason as the full-scale row. The clock-to-output delay reads
+1.95 ns at slow_cold with its compares at 25 ps time steps. All 60
+calibration runs settled in 167 clocks with at most 0.4 mV of residual
+offset.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Code error at five input levels | at most 1 | 0.6 | LSB | typical | 0.6 | 0.6 | met on the schematic |
-| Column power while converting | at most 60 | 49.882 | uW | typical | 49.882 | 49.882 | met on the schematic |
+| Code error at five input levels | at most 1 |  | LSB |  |  |  | not measured |
+| Column power while converting | at most 60 |  | uW |  |  |  | not measured |
 | Code error at three input levels, near each end and mid-span | at most 1 | 1 | LSB | fast_hot | 0.2 | 1 | met on the schematic |
-| Offset drift over a 20 us row | at most 0.5 | 0.2 | mV | fast_hot | 0.2 | 0.2 | met on the schematic |
-| Clock-to-output delay at 2 mV overdrive, 100 MHz clock | at most 2 | 1.9593 | ns | slow_cold | 0.6452 | 1.9593 | met on the schematic |
+| Offset drift over a 20 us row | at most 0.5 | 0.15 | mV | fast_hot | 0.15 | 0.15 | met on the schematic |
+| Clock-to-output delay at 2 mV overdrive, 100 MHz clock | at most 2 | 1.95 | ns | slow_cold | 0.64974 | 1.95 | met on the schematic |
 | Model against transistors, residual offset after calibration | at most 0.5 | 0.20399 | mV | fast_hot | 0.054089 | 0.20399 | met on the schematic |
 | Column fixed-pattern offset sigma over 1000 columns, from the model | at most 0.25 | 0.12375 | LSB | fast_hot | 0.0788 | 0.12375 | met on the schematic (stretch) |
-| Residual offset after calibration, magnitude, column-referred | at most 1.5 |  | mV |  |  |  | not measured |
-| Calibration settled, clocks after reset | at most 200 |  | clocks |  |  |  | not measured |
-| Offset before calibration, sigma of 20 samples, reported only | no limit | 12.943 | mV | typical, sigma of 20 samples | 12.943 | 12.943 | measured on the schematic (stretch) |
+| Residual offset after calibration, magnitude, column-referred | at most 1.5 | 0.4 | mV | typical sample 14 | 4.3368e-16 | 0.4 | met on the schematic |
+| Calibration settled, clocks after reset | at most 200 | 167 | clocks | typical sample 1 | 167 | 167 | met on the schematic |
+| Offset before calibration, sigma of 20 samples, reported only | no limit | 8.2149 | mV | typical, sigma of 20 samples | 8.2149 | 8.2149 | measured on the schematic (stretch) |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 | checks | typical | 0 | 0 | met |
 | Sequencer outputs unknown after reset, Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
 | Sequencer routed by the stock OpenROAD flow, violations | at most 0 | 0 | violations | typical | 0 | 0 | met |
 | Sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 2.029 | ns | typical | 2.029 | 2.029 | met |
 | Sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.184 | ns | typical | 0.184 | 0.184 | met |
-| Codes past full scale, then above the reset level after that 255 row (D3, R1) | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
+| Codes past full scale, then above the reset level after that 255 row (D3, R1) | at most 1 |  | LSB |  |  |  | not measured |
 | Mid-span code after a stale crossed decision (D1) | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Crossing error of a full-scale row before rounding, magnitude, reltol 1e-5 | at most 1 | 1.3759 | LSB | fast_hot | 0.027699 | 1.3759 | missed on the schematic |
+| Crossing error of a full-scale row before rounding, magnitude, reltol 1e-5 | at most 1 |  | LSB |  |  |  | not measured |
 | Residual offset after a one-clock reset in the middle of the descent (D4) | at most 1.5 | 4.3368e-16 | mV | slow_cold trst_again=6.12e-07 | 4.3368e-16 | 4.3368e-16 | met on the schematic |
 | Calibration settled after a one-clock reset in the middle of the descent (D4) | at most 200 | 167 | clocks | slow_cold trst_again=6.12e-07 | 167 | 167 | met on the schematic |
-| Residual offset after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 1.5 | 0.2 | mV | typical | 4.3368e-16 | 0.2 | met on the schematic |
+| Residual offset after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 1.5 | 4.3368e-16 | mV | typical | 4.3368e-16 | 4.3368e-16 | met on the schematic |
 | Calibration settled after a one-clock reset from VC = 0 and GN = 0 (D4) | at most 200 | 167 | clocks | typical | 167 | 167 | met on the schematic |
 | Residual offset with 30 mV of column offset injected either way (D6) | at most 1.5 | 0.8 | mV | slow_cold inject=-0.03 | 0.6 | 0.8 | met on the schematic |
 | Calibration settled with 30 mV of column offset injected either way (D6) | at most 200 | 167 | clocks | slow_cold inject=-0.03 | 167 | 167 | met on the schematic |
@@ -78,13 +87,16 @@ settled in 167 clocks with at most 0.4 mV of residual offset.
 | Residual offset over 1000 columns, 99.9th percentile of the magnitude, decision noise included, from the model (D7) | at most 1.5 | 1.332 | mV | fast_hot | 0.79417 | 1.332 | met on the schematic |
 | Largest time step of the delay record from the clock edge to DEC at the two compares that clock_to_output reads | at most 0.025 | 0.025 | ns | typical | 0.025 | 0.025 | met on the schematic |
 
-The two rows that read "not measured" above are the calibration rows, whose
-slow_cold samples all read alike in that run. After the bench began to print
-`vc_stop_mv`, `signoff sim signoff/snipslope.toml calibration --corner
-slow_cold -j 8` on f82d420 read all 20 samples at 0.0 mV and 167 clocks, with
-VC at the stop from 448.4 to 474.9 mV (sigma 7.53 mV), and printed both rows
-as met at slow_cold. The typical and fast_hot samples of the CI run read 0.0
-to 0.2 mV and -0.4 to 0.0 mV, all at 167 clocks.
+The four rows that read "not measured" above were rerun after the CI run.
+`signoff sim signoff/snipslope.toml range conversion3 stale --corner
+typical,slow_cold,fast_hot -j 7` on 1a9eb50 read range 255 and then 0 at
+every corner (error 0 LSB), conversion3 255, 128 and 3 at typical and
+slow_cold and 254, 128 and 3 at fast_hot (as in the CI run), and stale 128
+at typical; `signoff sim signoff/snipslope.toml conversion5 --corner typical`
+on 1a9eb50 read 7, 64, 128, 192 and 249 (error 0.6 LSB, met) and a column
+power of 49.9 uW (met), its calibration at reltol 1e-4 and its rows at
+reltol 1e-3 and trtol 7. The full-scale bench did not change; its last
+figures are 0.21, 0.03 and 1.38 LSB (CI run of 8e56c51).
 
 The drawn blocks, from the same run, on their extracted layouts:
 
@@ -125,10 +137,12 @@ offset) is:
 
     make demo
 
-It runs two simulations one after the other on one core, about 40 to 60
+It runs two simulations one after the other on one core, about 40 to 80
 minutes in all (conversion5 took 2057 s and a calibration about 287 s in the
 CI run of 0e1f785, and 3293 s and 413 s in the slower CI run of 8e56c51,
-with eight runs at a time).
+with eight runs at a time; on the machine of the CI run of 93ea024 a
+calibration took 486 s median and conversion5, now calibrating at reltol
+1e-4, 4334 s in `signoff sim` beside up to 15 other runs on 8 cores).
 
 Longer records run outside CI: `make review` (the returning case at typical
 and the first row after a long pause at fast_hot, about 20 minutes each),

@@ -129,8 +129,10 @@ the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 
 ## Results
 
-Figures from the CI run of commit 8e56c51 (`signoff run`, gear integration,
-`reltol=1e-3`, the calibration benches at `reltol=1e-4` with trtol 4) at the
+Figures from the CI run of commit 93ea024 (`signoff run`, gear integration,
+`reltol=1e-3`, the calibration benches at `reltol=1e-4` with trtol 4), and for
+the benches that it could not judge from `signoff sim` on 1a9eb50 (conversion5,
+conversion3, range, stale) or from the CI run of 8e56c51 (fullscale), at the
 kit's corners (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, 0 C, wcs
 passives; fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches
 simulate the comparator and the pump switch block from their extracted
@@ -141,15 +143,15 @@ the same netlists. The whole row table is in the README.
 
 | Figure | typical | slow_cold | fast_hot | Limit | Source |
 | --- | --- | --- | --- | --- | --- |
-| Residual offset after calibration, 20 samples (0.2 mV search step) | 0.0 to 0.2 mV | 0.0 mV (all 20) | -0.4 to 0.0 mV | 1.5 mV | extracted |
+| Residual offset after calibration, 20 samples (0.2 mV search step) | -0.2 to 0.4 mV | 0.0 mV (all 20) | -0.4 to 0.2 mV | 1.5 mV | extracted |
 | Calibration settled, 20 samples | 167 clocks | 167 clocks | 167 clocks | 200 clocks | extracted |
-| Offset before calibration, 20 samples (2 mV search step) | sigma 12.9 mV, mean 6.5 mV, -18 to +36 mV | | | reported only | extracted |
-| Offset drift over a 20 us row | | | 0.2 mV (0.05 mV search step) | 0.5 mV | extracted |
-| Clock-to-output delay at 2 mV overdrive (25 ps time step) | 0.98 ns | 1.96 ns | 0.65 ns | 2 ns | extracted |
-| First-stage time, beside the delay | 0.47 ns | 0.90 ns | 0.31 ns | | extracted |
-| Codes at five levels (6, 64, 128, 192, 249 read) | 0.6 LSB | | | 1 LSB | extracted |
+| Offset before calibration, 20 samples (2 mV search step) | sigma 8.2 mV, mean 8.7 mV, -10 to +24 mV | | | reported only | extracted |
+| Offset drift over a 20 us row | | | 0.15 mV (0.05 mV search step) | 0.5 mV | extracted |
+| Clock-to-output delay at 2 mV overdrive (25 ps time step) | 0.98 ns | 1.95 ns | 0.65 ns | 2 ns | extracted |
+| First-stage time, beside the delay | 0.47 ns | 0.89 ns | 0.32 ns | | extracted |
+| Codes at five levels (7, 64, 128, 192, 249 read) | 0.6 LSB | | | 1 LSB | extracted |
 | Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 1 LSB (254, 128, 3), more than 1 LSB low just inside full scale | 1 LSB, missed at fast_hot | extracted |
-| Full-scale row, crossing error before rounding (reltol 1e-5) | 0.21 LSB | 0.03 LSB | 1.38 LSB | 1 LSB, missed | extracted |
+| Full-scale row, crossing error before rounding (reltol 1e-5, CI run of 8e56c51) | 0.21 LSB | 0.03 LSB | 1.38 LSB | 1 LSB, missed | extracted |
 | Column power while converting | 49.9 uW | | | 60 uW | extracted |
 | Model residual offset against the transistor calibration (0.05 mV search step) | 0.08 mV (0.08 against 0.00) | 0.05 mV (0.00 against -0.05) | 0.20 mV (0.15 against -0.05) | 0.5 mV | model |
 | Model, 99.9th percentile over 1000 columns (D7) | 1.00 mV | 0.79 mV | 1.33 mV | 1.5 mV | model |
@@ -180,14 +182,14 @@ comparator's wider clock and latch devices, to 49.7 uW with the larger
 balance copies and to 49.9 uW with the wider falling decision path; the
 shares have not been measured.
 
-The design-review cases from the same run (extracted): 30 mV of column
+The design-review cases from the same runs (extracted): 30 mV of column
 offset injected either way calibrated out to -0.8 and 0.8 mV at slow_cold
 and -0.6 and 0.8 mV at fast_hot, each in 167 clocks (D6); a one-clock reset
-from VC = 0 and GN = 0 left 0.2 mV at typical and 0.0 mV at slow_cold, and a
+from VC = 0 and GN = 0 left 0.0 mV at typical and at slow_cold, and a
 second one-clock reset in the middle of the descent 0.0 mV, all in 167
 clocks (D4); a row past full scale read 255 and the next row, 10 mV above the
-reset level, read 0 at every corner (D3, R1); the stale-decision row read 128
-(D1). The first row after a pause of 2300 clocks with one idle refresh read
+reset level, read 0 at every corner (D3, R1, `signoff sim` on 1a9eb50); the
+stale-decision row read 128 (D1, the same). The first row after a pause of 2300 clocks with one idle refresh read
 0.45 mV at fast_hot, against 0.35 mV before the pause (R2, CI run of 8c6b6d5,
 now run outside CI with `make review`).
 
@@ -211,8 +213,10 @@ lumped at their drivers, with no resistance along the row.
 
 ## Plots
 
-Written by `make plots` (`tools/datasheet_plots.py`) from the outputs of the
-CI run of 8e56c51.
+Written by `tools/datasheet_plots.py` (as `make plots` runs it) from the
+outputs of the CI run of 93ea024, with its conversion5 folder, whose run
+stopped, replaced by that of `signoff sim` on 1a9eb50. The layout pictures
+are from the layouts of 8e56c51, which have not changed since.
 
 ![Codes against input level](codes.png)
 
@@ -256,36 +260,40 @@ clocks after their last row's ideal crossing.
 
 ## Bench CPU time
 
-Wall time of each run in the CI run of commit 8e56c51, on 8 cores with the
-three configurations at once and about 8 runs at a time, so each is close to
-the run's CPU time under that load. The model bench runs its transistor
-calibration beside its block runs, three block runs at a time, so its wall
-time is below its CPU time. That machine ran unchanged benches about 1.4 to
-1.6 times slower than in the CI run of 0e1f785 (a calibration run 412 s
-against 287 s median, conversion5 3293 s against 2057 s), and the delay
-bench now reads its compares at 25 ps steps. The run took 142.6 minutes:
-116 for the rows and 26 for the planted faults, which signoff runs last with
-two cores each, so the model bench's three corners take two waves. The CI
-run of 0e1f785 took 84.8 minutes (75 for the rows, 9 for the faults).
+Wall time of each run in the CI runs of commits 93ea024 and 8e56c51, on 8
+cores with the three configurations at once and about 8 runs at a time, so
+each is close to the run's CPU time under that load. The model bench runs
+its transistor calibration beside its block runs, three block runs at a
+time, so its wall time is below its CPU time. In 93ea024 the clock reaches
+the column as a ramp instead of through a kit buffer. Its machine ran the
+unchanged block benches 1.7 to 1.8 times slower than that of 8e56c51
+(comparator_delay 379 to 387 s against 209 to 237 s), and from its 87th
+minute up to eight `signoff sim` runs of the reruns ran beside it, so its
+later runs (the last calibration samples, uncalibrated, the project's rows
+and the faults) took up to twice their CPU time. It took 152.9 minutes: 133
+for the rows and 20 for the planted faults, which signoff runs last with two
+cores each, so the model bench's three corners take two waves. The CI run of
+8e56c51 took 142.6 minutes (116 and 26), and that of 0e1f785 84.8 (75 and
+9) on a machine 1.4 to 1.6 times faster than that of 8e56c51.
 
-| Bench | Runs | Time of one run | What it simulates |
-| --- | --- | --- | --- |
-| calibration | 60 | 412 s median, 554 s worst | reset, calibration, a row two clocks after READY, trip search stopped after the crossing (reltol 1e-4, trtol 4) |
-| uncalibrated | 20 | 68 s median, 107 s worst | VC held by PRESET, a 2 mV a clock trip search, controls through kit cells (trtol 4) |
-| drift | 1 | 2917 s | two rows 20 us apart, trip searches |
-| delay | 3 | 1344 s median, 1414 s worst | one row, 80 clocks of CONV, 25 ps time steps |
-| conversion5 | 1 | 3293 s | calibration and five rows with the count latches |
-| conversion3 | 3 | 1873 s median, 2066 s worst | calibration, two rows and the near-dark row to its crossing |
-| model | 3 | 815 s median wall; 604 to 631 s of block runs (array_kick 27 to 34 s, gate_leakage 6 s, bias_settling 1 s) and 552 to 604 s of transistor calibration (0.05 mV search), CPU | block runs for the model's parameters, one calibration, the model |
-| fullscale | 3 | 824 s median, 825 s worst | one full-scale row of the input network at reltol 1e-5 |
-| reach | 4 | 491 s median, 502 s worst | calibration with 30 mV injected, trip search |
-| powerup, powerup_mid | 3 | 417 to 592 s | reset from VC = 0, calibration, trip search |
-| range | 3 | 837 s median, 849 s worst | calibration, the row past full scale and the next row to its crossing |
-| stale | 1 | 596 s | one row with the nudged column, to its crossing |
-| pump_steps | 3 | 77 to 94 s | three pumps, one pulse of each leg each way |
-| bias_startup | 3 | 1 s | the bias block with 1000 columns of mirror gates |
-| comparator_delay (drawn comparator) | 3 | 209 to 237 s | the extracted comparator alone |
-| pump_steps (drawn pump) | 3 | 407 to 422 s | the extracted pump switches, sources and bias |
-| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults) | 3, 1 and 3 | 73 to 124 s, under 2 s, 630 to 1004 s | pump_steps, the sequencer bench and the model bench on the patched copies |
-| sequencer, flow | 1 each | under 1 min, 260 s | Icarus benches, stock OpenROAD flow |
-| pause (`make review`, outside CI) | 1 | 1296 s (CI run of 8c6b6d5) | calibration, a trip search, 2300 clocks with an idle refresh, a second trip search |
+| Bench | Runs | 93ea024 | 8e56c51 | What it simulates |
+| --- | --- | --- | --- | --- |
+| calibration | 60 | 486 s median, 570 s worst | 412 s median, 554 s worst | reset, calibration, a row two clocks after READY, trip search stopped after the crossing (reltol 1e-4, trtol 4) |
+| uncalibrated | 20 | 75 s median, 83 s worst | 68 s median, 107 s worst | VC held by PRESET, a 2 mV a clock trip search, controls through kit cells (trtol 4) |
+| drift | 1 | 3222 s | 2917 s | two rows 20 us apart, trip searches |
+| delay | 3 | 1914 s median, 1926 s worst | 1344 s median, 1414 s worst | one row, 80 clocks of CONV, 25 ps time steps |
+| conversion5 | 1 | stopped at 1.30 us after 424 s | 3293 s | calibration and five rows with the count latches |
+| conversion3 | 3 | 2042 s median, 2156 s worst | 1873 s median, 2066 s worst | calibration, two rows and the near-dark row to its crossing |
+| model | 3 | 634 s median wall; 644 to 773 s of block runs and 540 to 546 s of transistor calibration, CPU | 815 s median wall; 604 to 631 s and 552 to 604 s | block runs for the model's parameters, one calibration (0.05 mV search), the model |
+| fullscale | 3 | past its 20-minute time-out | 824 s median, 825 s worst | one full-scale row of the input network at reltol 1e-5 |
+| reach | 4 | 749 s median, 770 s worst | 491 s median, 502 s worst | calibration with 30 mV injected, trip search |
+| powerup, powerup_mid | 3 | 801 to 887 s | 417 to 592 s | reset from VC = 0, calibration, trip search |
+| range | 3 | 1387 and 1502 s, typical stopped at 1.30 us | 837 s median, 849 s worst | calibration, the row past full scale and the next row to its crossing |
+| stale | 1 | 1082 s | 596 s | one row with the nudged column, to its crossing |
+| pump_steps | 3 | 178 to 210 s | 77 to 94 s | three pumps, one pulse of each leg each way |
+| bias_startup | 3 | 2 s | 1 s | the bias block with 1000 columns of mirror gates |
+| comparator_delay (drawn comparator) | 3 | 379 to 387 s | 209 to 237 s | the extracted comparator alone |
+| pump_steps (drawn pump) | 3 | 710 to 771 s | 407 to 422 s | the extracted pump switches, sources and bias |
+| trim_up_as_fine, refresh_one_cycle_short, column_cap_quarter (planted faults) | 3, 1 and 3 | 170 to 210 s, under 3 s, 568 to 649 s | 73 to 124 s, under 2 s, 630 to 1004 s | pump_steps, the sequencer bench and the model bench on the patched copies |
+| sequencer, flow | 1 each | under 1 min, 364 s | under 1 min, 260 s | Icarus benches, stock OpenROAD flow |
+| pause (`make review`, outside CI) | 1 | 1296 s (CI run of 8c6b6d5) | | calibration, a trip search, 2300 clocks with an idle refresh, a second trip search |

@@ -879,6 +879,20 @@ reltol 1e-4 without it, so an option set while the run is paused takes
 effect. ngspice prints "Override trtol" again on resume, so trtol follows
 `xtrtol` set at the pause.
 
+The CI run of 93ea024 (the ramp clock) took 152.9 minutes: 133 for the rows
+and 20 for the planted faults, on a machine that ran the unchanged block
+benches 1.7 to 1.8 times slower than in the CI run of 8e56c51, with up to
+eight reruns beside it from its 87th minute. A calibration run took 486 s
+median against 412 s, conversion3 2042 s against 1873 s, drift 3222 s
+against 2917 s and delay 1914 s against 1344 s; at the block benches' factor
+of 1.7 those are 0.69, 0.64, 0.65 and 0.84 of their old times (the delay
+bench's 25 ps steps leave less to the edges). Its three full-scale runs
+outlasted their 20-minute time-out, so the benches' time-outs are now two to
+three times their longest runs there. CI stays above its 60-minute bound on
+a machine this slow. The next cut is the control lines' kit cells: on the
+400 ns copy they took a further quarter of the run (65 s against 49 s),
+but the plan drives every sequencer output through kit buffer cells.
+
 Dropped: a delay record with breakpoints every 50 ps in the 2.6 ns after
 each compare edge (a zero-volt PWL source), in place of the 25 ps maximum
 step over the whole run, took 911 s of CPU against more than 1600 s (stopped there), but
