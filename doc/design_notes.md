@@ -893,6 +893,12 @@ a machine this slow. The next cut is the control lines' kit cells: on the
 400 ns copy they took a further quarter of the run (65 s against 49 s),
 but the plan drives every sequencer output through kit buffer cells.
 
+In the same run the offset before calibration read a sigma of 8.2 mV (mean
+8.7 mV, -10 to +24 mV) against 12.9 mV: every one of the 20 samples read a
+different offset, as when the extracted netlist's device order changed
+before, so with four devices fewer the seeds fall on other devices and the
+samples are a new draw.
+
 Dropped: a delay record with breakpoints every 50 ps in the 2.6 ns after
 each compare edge (a zero-volt PWL source), in place of the 25 ps maximum
 step over the whole run, took 911 s of CPU against more than 1600 s (stopped there), but
