@@ -46,8 +46,8 @@ their extracted layouts (Magic, capacitance only) and every other block from
 its schematic, so signoff labels their rows "on the schematic". The model
 rows come from the bench model, which runs the Python model and one
 transistor calibration at each corner, its trip searched at 0.05 mV a clock.
-The full-scale row (1.38 LSB against 1 LSB at fast_hot in the CI run of
-8e56c51, with the same deck) stands in `signoff/pending`. The three-level
+The full-scale row (1.38 LSB against 1 LSB at fast_hot, rerun below) stands
+in `signoff/pending`. The three-level
 codes row prints as met at fast_hot only because its top level is full
 scale, where the code stops at 255. A level just inside full scale reads
 more than 1 LSB low there, so that requirement is missed at fast_hot, for
@@ -95,8 +95,10 @@ slow_cold and 254, 128 and 3 at fast_hot (as in the CI run), and stale 128
 at typical; `signoff sim signoff/snipslope.toml conversion5 --corner typical`
 on 1a9eb50 read 7, 64, 128, 192 and 249 (error 0.6 LSB, met) and a column
 power of 49.9 uW (met), its calibration at reltol 1e-4 and its rows at
-reltol 1e-3 and trtol 7. The full-scale bench did not change; its last
-figures are 0.21, 0.03 and 1.38 LSB (CI run of 8e56c51).
+reltol 1e-3 and trtol 7. The full-scale bench did not change:
+`signoff sim signoff/snipslope.toml fullscale --corner
+typical,slow_cold,fast_hot -j 3` on 71f6454 read 0.21, 0.03 and 1.38 LSB,
+as in the CI run of 8e56c51, in 830 to 897 s a run.
 
 The drawn blocks, from the same run, on their extracted layouts:
 

@@ -132,7 +132,8 @@ the fine and trim legs with VC at 0.35, 0.45 and 0.55 V, to 1.2.
 Figures from the CI run of commit 93ea024 (`signoff run`, gear integration,
 `reltol=1e-3`, the calibration benches at `reltol=1e-4` with trtol 4), and for
 the benches that it could not judge from `signoff sim` on 1a9eb50 (conversion5,
-conversion3, range, stale) or from the CI run of 8e56c51 (fullscale), at the
+conversion3, range, stale; fullscale on 71f6454, which read as in the CI run
+of 8e56c51), at the
 kit's corners (typical: tt, 1.20 V, 27 C; slow_cold: ss, 1.08 V, 0 C, wcs
 passives; fast_hot: ff, 1.32 V, 85 C, bcs passives). The column benches
 simulate the comparator and the pump switch block from their extracted
@@ -151,7 +152,7 @@ the same netlists. The whole row table is in the README.
 | First-stage time, beside the delay | 0.47 ns | 0.89 ns | 0.32 ns | | extracted |
 | Codes at five levels (7, 64, 128, 192, 249 read) | 0.6 LSB | | | 1 LSB | extracted |
 | Codes at three levels, full scale, mid-span, near dark | 0.2 LSB (255, 128, 3) | 0.2 LSB (255, 128, 3) | 1 LSB (254, 128, 3), more than 1 LSB low just inside full scale | 1 LSB, missed at fast_hot | extracted |
-| Full-scale row, crossing error before rounding (reltol 1e-5, CI run of 8e56c51) | 0.21 LSB | 0.03 LSB | 1.38 LSB | 1 LSB, missed | extracted |
+| Full-scale row, crossing error before rounding (reltol 1e-5, CI run of 8e56c51 and `signoff sim` on 71f6454) | 0.21 LSB | 0.03 LSB | 1.38 LSB | 1 LSB, missed | extracted |
 | Column power while converting | 49.9 uW | | | 60 uW | extracted |
 | Model residual offset against the transistor calibration (0.05 mV search step) | 0.08 mV (0.08 against 0.00) | 0.05 mV (0.00 against -0.05) | 0.20 mV (0.15 against -0.05) | 0.5 mV | model |
 | Model, 99.9th percentile over 1000 columns (D7) | 1.00 mV | 0.79 mV | 1.33 mV | 1.5 mV | model |
@@ -285,7 +286,7 @@ cores each, so the model bench's three corners take two waves. The CI run of
 | conversion5 | 1 | stopped at 1.30 us after 424 s | 3293 s | calibration and five rows with the count latches |
 | conversion3 | 3 | 2042 s median, 2156 s worst | 1873 s median, 2066 s worst | calibration, two rows and the near-dark row to its crossing |
 | model | 3 | 634 s median wall; 644 to 773 s of block runs and 540 to 546 s of transistor calibration, CPU | 815 s median wall; 604 to 631 s and 552 to 604 s | block runs for the model's parameters, one calibration (0.05 mV search), the model |
-| fullscale | 3 | past its 20-minute time-out | 824 s median, 825 s worst | one full-scale row of the input network at reltol 1e-5 |
+| fullscale | 3 | past its 20-minute time-out; 830 to 897 s in `signoff sim` on 71f6454, three at a time | 824 s median, 825 s worst | one full-scale row of the input network at reltol 1e-5 |
 | reach | 4 | 749 s median, 770 s worst | 491 s median, 502 s worst | calibration with 30 mV injected, trip search |
 | powerup, powerup_mid | 3 | 801 to 887 s | 417 to 592 s | reset from VC = 0, calibration, trip search |
 | range | 3 | 1387 and 1502 s, typical stopped at 1.30 us | 837 s median, 849 s worst | calibration, the row past full scale and the next row to its crossing |

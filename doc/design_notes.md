@@ -887,8 +887,10 @@ median against 412 s, conversion3 2042 s against 1873 s, drift 3222 s
 against 2917 s and delay 1914 s against 1344 s; at the block benches' factor
 of 1.7 those are 0.69, 0.64, 0.65 and 0.84 of their old times (the delay
 bench's 25 ps steps leave less to the edges). Its three full-scale runs
-outlasted their 20-minute time-out, so the benches' time-outs are now two to
-three times their longest runs there. CI stays above its 60-minute bound on
+outlasted their 20-minute time-out (run three at a time on 71f6454 with
+nothing beside them, they took 830 to 897 s and read 0.21, 0.03 and
+1.38 LSB, as before), so the benches' time-outs are now two to three times
+their longest runs there. CI stays above its 60-minute bound on
 a machine this slow. The next cut is the control lines' kit cells: on the
 400 ns copy they took a further quarter of the run (65 s against 49 s),
 but the plan drives every sequencer output through kit buffer cells.
