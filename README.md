@@ -37,8 +37,9 @@ Those benches were rerun with `signoff sim` after the CI run (see the note
 below the table), but CI was not run again. The run took 152.9 minutes on 8
 cores (133 for the rows, 20 for the planted faults, all three caught), on a
 machine that ran the unchanged block benches 1.7 to 1.8 times slower than in
-the CI run of 8e56c51 and carried up to eight runs of those reruns beside it
-for its last 70 minutes. In that commit the clock reaches the column as a
+the CI run of 8e56c51 and carried up to eight `signoff sim` runs beside it
+in its first 20 minutes (checks of the new clock) and its last 70 (those
+reruns). In that commit the clock reaches the column as a
 100 ps ramp, the edge a kit buffer gave at slow_cold, instead of through the
 kit buffer, whose inner node took a third of a calibration run's CPU time.
 The column benches simulate the comparator and the pump switch block from

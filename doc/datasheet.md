@@ -268,10 +268,11 @@ its transistor calibration beside its block runs, three block runs at a
 time, so its wall time is below its CPU time. In 93ea024 the clock reaches
 the column as a ramp instead of through a kit buffer. Its machine ran the
 unchanged block benches 1.7 to 1.8 times slower than that of 8e56c51
-(comparator_delay 379 to 387 s against 209 to 237 s), and from its 87th
-minute up to eight `signoff sim` runs of the reruns ran beside it, so its
-later runs (the last calibration samples, uncalibrated, the project's rows
-and the faults) took up to twice their CPU time. It took 152.9 minutes: 133
+(comparator_delay 379 to 387 s against 209 to 237 s), and up to eight
+`signoff sim` runs ran beside it in its first 20 minutes and from its 87th,
+so its first runs (conversion3, delay, drift, conversion5) and its later
+ones (the last calibration samples, uncalibrated, the project's rows and the
+faults) took up to twice their CPU time. It took 152.9 minutes: 133
 for the rows and 20 for the planted faults, which signoff runs last with two
 cores each, so the model bench's three corners take two waves. The CI run of
 8e56c51 took 142.6 minutes (116 and 26), and that of 0e1f785 84.8 (75 and

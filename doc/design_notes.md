@@ -882,7 +882,7 @@ effect. ngspice prints "Override trtol" again on resume, so trtol follows
 The CI run of 93ea024 (the ramp clock) took 152.9 minutes: 133 for the rows
 and 20 for the planted faults, on a machine that ran the unchanged block
 benches 1.7 to 1.8 times slower than in the CI run of 8e56c51, with up to
-eight reruns beside it from its 87th minute. A calibration run took 486 s
+eight `signoff sim` runs beside it in its first 20 minutes and from its 87th. A calibration run took 486 s
 median against 412 s, conversion3 2042 s against 1873 s, drift 3222 s
 against 2917 s and delay 1914 s against 1344 s; at the block benches' factor
 of 1.7 those are 0.69, 0.64, 0.65 and 0.84 of their old times (the delay
