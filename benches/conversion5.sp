@@ -52,11 +52,12 @@ xcol ramp_a col_a vbias_a vbn_a vbp_a vcas_a vidle_a clk_a sample_a preset_a cmp
 
 .control
 * Calibration at the calibration bench's setting, reltol 1e-4 and trtol 4: at reltol 1e-3 and trtol 7 the
-* typical run stopped with a time step too small at 1.30 us, in the trim dither (CI run of 93ea024,
-* doc/design_notes.md). The rows run at reltol 1e-3 with ngspice's own trtol of 7, not the 1 that the XSPICE
-* devices force: against a reltol 1e-5 run the full-scale row read 253 with it and 251 without, and it runs in
-* 60 % of the time. The run stops 10 ns before the first row, drops its stop condition (delete all) and resumes
-* with the rows' setting, in one record.
+* typical calibration stopped with a time step too small at 1.30 us in conversion5 and range (CI run of 93ea024,
+* doc/design_notes.md).
+* The rows run at reltol 1e-3 with ngspice's own trtol of 7, not the 1 that the XSPICE devices force: against
+* a reltol 1e-5 run the full-scale row read 253 with it and 251 without, and it runs in 60 % of the time.
+* The run stops 10 ns before the first row, drops its stop condition (delete all) and resumes with the rows'
+* setting, in one record.
 option reltol=1e-4
 set xtrtol=4
 save v(vc_a) v(dec_a) v(crossed_a) i(vdda)

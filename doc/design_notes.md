@@ -848,8 +848,9 @@ two clock edges. The same copy with the kit sg13g2_buf_4 on the clock
 replaced by a ramp from the source took 65 s (3926 points, 592 rejected);
 with the control lines' kit cells also replaced by the bridges' own edges,
 49 s; with only the control lines replaced, 84 s. The buffer is 4 of about
-290 devices, but its inner node switches in a few picoseconds at every
-edge. KLU took 774 s against 790 s on the whole deck, and itl4 of 20 or 40
+290 devices; with it gone the points right after the edges thin out, so its
+fast inner node, not its share of the devices, sets the cost (inferred from
+these counts, not probed). KLU took 774 s against 790 s on the whole deck, and itl4 of 20 or 40
 changed no count (the rejections are truncation, not convergence).
 
 The rig's clock is now a ramp of 100 ps edges through 50 ohm, 100 ps after
@@ -896,7 +897,7 @@ a machine this slow. The next cut is the control lines' kit cells: on the
 but the plan drives every sequencer output through kit buffer cells.
 
 In the same run the offset before calibration read a sigma of 8.2 mV (mean
-8.7 mV, -10 to +24 mV) against 12.9 mV: every one of the 20 samples read a
+8.7 mV, -10 to +24 mV) against 12.9 mV: 19 of the 20 samples read a
 different offset, as when the extracted netlist's device order changed
 before, so with four devices fewer the seeds fall on other devices and the
 samples are a new draw.
@@ -907,8 +908,8 @@ step over the whole run, took 911 s of CPU against more than 1600 s (stopped the
 its steps reached 26 ps (a step after a breakpoint starts at a tenth of the
 gap or less and at most doubles, so up to 8/15 of the gap), and with the
 old clock its falling delay at 2 mV, from a fit over the compares near
-2 mV, read 1.940 ns against 1.947 ns at 25 ps steps: each breakpoint drops
-gear to first order. The delay bench keeps its 25 ps maximum step.
+2 mV, read 1.940 ns against 1.947 ns at 25 ps steps, likely because each
+breakpoint drops gear to first order (not checked). The delay bench keeps its 25 ps maximum step.
 
 ## Model
 
